@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Pulse figures of a pulser run"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from uwb_measure import (FIGURE_NAMES, WaveformError, crossings, integrate, lowest, measure_pulse,  # noqa: E402
+                         read_wrdata, window, worst_figures)
+
+# Lowest drain voltage at which the PA stack keeps its current, an estimate
+COMPLIANCE_V = 0.40
+
+PERIOD_S = 100e-9
+PULSE_LEAD_S = 1e-9
+POWER_LEAD_S = 10e-9
+DENSITY_LIMITS = (-49.0, -43.0)
+CENTRE_TARGET_GHZ = 4.0
+
+# The second pulse has decayed when the run lasts at least 10 ns after its launch and the last
+# nanosecond stays below 1% of the pulse peak.
+DECAY_S = 10e-9
+TAIL_S = 1e-9
+TAIL_FRACTION = 0.01
+
+# vdrain reads 10 V or more where no PA unit conducts
+IDLE_DRAIN_V = 9.0
+
+COLUMNS = ["ant", "done", "clk", "psup", "vstress", "vdrain"]
+
+
+class RunError(Exception):
+    pass
+
+
+def describe(figures):
+    if not figures.has_pulse:
+        return f"no pulse ({figures.energy_pj:.3g} pJ on the load)"
+    return (f"{figures.energy_pj:.3f} pJ, rejection {figures.rejection_dbc:.2f} dBc, "
+            f"peak {figures.peak_density_dbm_mhz:.2f} dBm/MHz, centre {figures.centre_ghz:.3f} GHz, "
+            f"bandwidth {figures.bandwidth_ghz:.3f} GHz, mask margin {figures.mask_margin_db:.2f} dB")
+
+
+def measure(folder, vdd):
+    path = folder / "pulser.txt"
+    print(f"reading {path}")
+    data = read_wrdata(path, COLUMNS)
+    time = data["time"]
+    print(f"{time.size} rows from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns")
+    results = {}
+
+    # Take the stress over the whole run
+    device_vmax = float(data["vstress"].max())
+
+    # Find CAL_DONE and the launches
+    done = crossings(time, data["done"], vdd / 2)
+    if done.size == 0:
+        print("CAL_DONE never rises through VDD/2, so the run holds no calibrated pulse")
+        results["device_vmax_v"] = device_vmax
+        return results
+    print(f"CAL_DONE rises at {done[0] * 1e9:.3f} ns")
+    launches = crossings(time, data["clk"], vdd / 2)
+    launches = launches[launches > done[0]][:2]
+    if launches.size < 2:
+        raise RunError(f"{launches.size} of the two launches needed after CAL_DONE are in the run")
+    if time[-1] < launches[1] + DECAY_S:
+        raise RunError(f"the run ends {(time[-1] - launches[1]) * 1e9:.2f} ns after the second launch, "
+                       f"before the pulse has decayed ({DECAY_S * 1e9:.0f} ns are needed)")
+    print(f"launches at {launches[0] * 1e9:.3f} and {launches[1] * 1e9:.3f} ns")
+
+    # Measure each pulse window
+    windows = [(launches[0] - PULSE_LEAD_S, launches[1]), (launches[1] - PULSE_LEAD_S, time[-1])]
+    pulses, parts = [], []
+    for number, (start, stop) in enumerate(windows, 1):
+        parts.append(window(time, data["ant"], start, stop))
+        pulses.append(measure_pulse(*parts[-1]))
+        print(f"pulse {number}, {start * 1e9:.3f} to {stop * 1e9:.3f} ns: {describe(pulses[-1])}")
+
+    # Check that the second pulse has decayed
+    if pulses[1].has_pulse:
+        last_time, last_ant = parts[1]
+        tail = np.abs(last_ant[last_time >= last_time[-1] - TAIL_S]).max()
+        if tail > TAIL_FRACTION * np.abs(last_ant).max():
+            raise RunError(f"the antenna still swings {tail * 1e3:.2f} mV in the last ns of the run, "
+                           "so the second pulse has not decayed")
+
+    # Keep the worse of the two pulses
+    # The peak density kept is the one nearer to, or farther beyond, an edge of DENSITY_LIMITS.
+    worst = worst_figures(pulses, DENSITY_LIMITS, CENTRE_TARGET_GHZ)
+    if worst.has_pulse:
+        results.update({name: getattr(worst, name) for name in FIGURE_NAMES})
+    else:
+        print("no spectral figures, because a window after CAL_DONE holds no pulse")
+
+    # Average the power over one period
+    power_start = launches[0] - POWER_LEAD_S
+    energy = integrate(time, data["psup"], power_start, power_start + PERIOD_S)
+    results["average_power_mw"] = energy / PERIOD_S * 1e3
+
+    # Find the drain headroom in the pulse windows
+    drain = min(lowest(time, data["vdrain"], start, stop) for start, stop in windows)
+    if drain < IDLE_DRAIN_V:
+        print(f"lowest conducting drain {drain:.3f} V, compliance {COMPLIANCE_V:.2f} V")
+        results["drain_headroom_v"] = drain - COMPLIANCE_V
+    else:
+        print("no PA drain conducts in the pulse windows, so no drain headroom")
+
+    results["device_vmax_v"] = device_vmax
+    return results
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as problem:
+        print(f"pulse_post: SIGNOFF_DIR and SIGNOFF_VDD must be set ({problem})", file=sys.stderr)
+        return 2
+    print(f"pulse_post at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, VDD {vdd:.3f} V")
+
+    try:
+        results = measure(folder, vdd)
+    except (WaveformError, RunError) as problem:
+        print(f"pulse_post: cannot measure the run: {problem}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,282 @@
+// Trim search testbench
+`timescale 1ns/1ps
+
+module cal_sar_tb;
+
+    // Zero keeps the design's own default wait
+    parameter int WAIT_CYCLES = 0;
+
+    // Hold rst_n low from time zero with no edge on it, as under ivlng
+    parameter bit START_IN_RESET = 1'b0;
+
+    localparam int DEFAULT_WAIT = 16;
+    localparam int TIMEOUT = 32;
+    localparam int MID_CODE = 16;
+    localparam real PERIOD = 100.0;
+    localparam int HELD_EDGES = 40;
+    localparam int MAX_REPORTS = 20;
+
+    // REF comes 1.25 ns after launch and the latch takes about 0.1 ns more
+    localparam real DECISION_DELAY = 1.35;
+
+    logic       clk = 1'b0;
+    logic       rst_n = ~START_IN_RESET;
+    logic       early = 1'b0;
+    logic       override_en = 1'b0;
+    logic [4:0] override_code = 5'd0;
+    logic [4:0] trim;
+    logic       pulse_en;
+    logic       cal_en;
+    logic       cal_done;
+
+    string      scenario;
+    int         requested_target;
+    int         target;
+    int         wait_cycles;
+    int         end_edge;
+    int         decisions;
+    int         done_edge;
+    int         failures = 0;
+    int         checks = 0;
+    int         seed = 7;
+    bit         watching = 1'b0;
+    bit         scramble = 1'b0;
+    logic [4:0] launched;
+
+    if (WAIT_CYCLES == 0) begin : default_wait
+        cal_sar dut (
+            .clk(clk), .rst_n(rst_n), .early(early), .override_en(override_en),
+            .override_code(override_code), .trim(trim), .pulse_en(pulse_en),
+            .cal_en(cal_en), .cal_done(cal_done)
+        );
+    end else begin : set_wait
+        cal_sar #(.WAIT_CYCLES(WAIT_CYCLES)) dut (
+            .clk(clk), .rst_n(rst_n), .early(early), .override_en(override_en),
+            .override_code(override_code), .trim(trim), .pulse_en(pulse_en),
+            .cal_en(cal_en), .cal_done(cal_done)
+        );
+    end
+
+    // Run the 10 MHz clock
+    always #(PERIOD / 2) clk = ~clk;
+
+    // Decide as the delay line and detector would
+    always @(posedge clk) begin
+        launched = trim;
+        #(DECISION_DELAY);
+        if (scramble) begin
+            early = $random(seed) & 1;
+        end else if (cal_en) begin
+            early = (launched < target);
+        end
+    end
+
+    // Watch for unknown outputs
+    // Reduction XOR is used because $isunknown of a concatenation reads 1 in this Icarus version.
+    always @(trim, pulse_en, cal_en, cal_done, clk) begin
+        if (watching && (^{trim, pulse_en, cal_en, cal_done}) === 1'bx) begin
+            fail("unknown or floating output");
+        end
+    end
+
+    task automatic fail(input string what);
+        failures++;
+        if (failures <= MAX_REPORTS) begin
+            $display("FAIL %s target %0d at %0.3f ns: %s (trim %0d pulse_en %b cal_en %b cal_done %b)",
+                     scenario, target, $realtime, what, trim, pulse_en, cal_en, cal_done);
+        end
+    endtask
+
+    task automatic expect_outputs(input string where, input int code, input bit pulse, input bit enable,
+                                  input bit done);
+        checks++;
+        if (trim !== code[4:0] || pulse_en !== pulse || cal_en !== enable || cal_done !== done) begin
+            fail($sformatf("%s: expected trim %0d pulse_en %b cal_en %b cal_done %b",
+                           where, code, pulse, enable, done));
+        end
+    endtask
+
+    // Reference search from the largest code that read early
+    function automatic int reference_code(input int steps);
+        int result = 0;
+        for (int step = 0; step < steps; step++) begin
+            if ((result | (MID_CODE >> step)) < target) begin
+                result = result | (MID_CODE >> step);
+            end
+        end
+        return result;
+    endfunction
+
+    function automatic int reference_trial(input int step);
+        return reference_code(step) | (MID_CODE >> step);
+    endfunction
+
+    function automatic int final_code();
+        return reference_code(decisions);
+    endfunction
+
+    // Expected outputs after falling edge k of a search
+    task automatic expect_search_edge(input int k);
+        string where = $sformatf("search edge %0d", k);
+        if (k >= end_edge) begin
+            expect_outputs(where, final_code(), 1'b1, 1'b0, 1'b1);
+        end else if (k < wait_cycles) begin
+            expect_outputs(where, MID_CODE, 1'b0, 1'b1, 1'b0);
+        end else begin
+            expect_outputs(where, reference_trial(k - wait_cycles), 1'b0, 1'b1, 1'b0);
+        end
+    endtask
+
+    // Check falling edges first to last, ending just after a rising edge
+    task automatic run_search(input int first, input int last);
+        done_edge = 0;
+        for (int k = first; k <= last; k++) begin
+            @(negedge clk);
+            #5 expect_search_edge(k);
+            if (cal_done === 1'b1 && done_edge == 0) done_edge = k;
+            @(posedge clk);
+            #5 expect_search_edge(k);
+        end
+    endtask
+
+    // Check the end of a full search against the crossing
+    task automatic check_full_search();
+        int expected;
+        run_search(1, end_edge);
+        expected = (target > 0) ? target - 1 : 0;
+        if (wait_cycles + 5 <= TIMEOUT && trim !== expected[4:0]) begin
+            fail($sformatf("search ended at %0d, not on the short side of the crossing (%0d)", trim, expected));
+        end
+        $display("DONE %s target %0d wait %0d code %0d, cal_done on falling edge %0d", scenario, target,
+                 wait_cycles, trim, done_edge);
+    endtask
+
+    task automatic check_held(input int code);
+        scramble = 1'b1;
+        for (int k = 1; k <= HELD_EDGES; k++) begin
+            @(negedge clk);
+            #5 expect_outputs($sformatf("held edge %0d", k), code, 1'b1, 1'b0, 1'b1);
+        end
+        scramble = 1'b0;
+    endtask
+
+    // Assert reset and release it after a rising edge
+    // With no edge on rst_n the flops clear on the first falling edge of clk, so checks start there.
+    task automatic pulse_reset();
+        if (rst_n) begin
+            #10 rst_n = 1'b0;
+            #0.001;
+        end else begin
+            @(negedge clk);
+            #1;
+        end
+        watching = 1'b1;
+        expect_outputs("in reset", override_en ? int'(override_code) : MID_CODE, override_en, ~override_en, 1'b0);
+        repeat (2) @(posedge clk);
+        #25 rst_n = 1'b1;
+        #1 expect_outputs("reset released", override_en ? int'(override_code) : MID_CODE, override_en,
+                          ~override_en, 1'b0);
+    endtask
+
+    // Hold override over some falling edges, stepping its code, and release it after a rising edge
+    task automatic hold_override(input int edges, input bit done, input int stored);
+        if (!override_en) begin
+            #1 override_en = 1'b1;
+            override_code = 5'd3;
+            #1 expect_outputs("override raised", override_code, 1'b1, 1'b0, done);
+        end
+        for (int k = 1; k <= edges; k++) begin
+            @(negedge clk);
+            #5 expect_outputs($sformatf("override edge %0d", k), override_code, 1'b1, 1'b0, done);
+            @(posedge clk);
+            #5 override_code = override_code * 5'd7 + 5'd5;
+            #1 expect_outputs($sformatf("override code step %0d", k), override_code, 1'b1, 1'b0, done);
+        end
+        #20 override_en = 1'b0;
+        #1 expect_outputs("override released", done ? stored : MID_CODE, done, ~done, done);
+    endtask
+
+    initial begin
+        if (!$value$plusargs("scenario=%s", scenario)) scenario = "search";
+        if (!$value$plusargs("target=%d", requested_target)) requested_target = 20;
+        target = requested_target;
+        wait_cycles = (WAIT_CYCLES == 0) ? DEFAULT_WAIT : WAIT_CYCLES;
+        end_edge = (wait_cycles + 5 < TIMEOUT) ? wait_cycles + 5 : TIMEOUT;
+        decisions = (end_edge > wait_cycles) ? end_edge - wait_cycles : 1;
+        $display("START %s target %0d wait %0d", scenario, target, wait_cycles);
+
+        if (scenario == "search") begin
+            pulse_reset();
+            check_full_search();
+            check_held(final_code());
+        end else if (scenario == "rerun") begin
+            pulse_reset();
+            check_full_search();
+            target = 31 - target;
+            pulse_reset();
+            check_full_search();
+            check_held(final_code());
+        end else if (scenario == "override_before") begin
+            override_en = 1'b1;
+            override_code = 5'd9;
+            pulse_reset();
+            hold_override(TIMEOUT + 13, 1'b0, 0);
+            check_full_search();
+            check_held(final_code());
+        end else if (scenario == "override_wait") begin
+            pulse_reset();
+            run_search(1, wait_cycles / 2);
+            hold_override(10, 1'b0, 0);
+            check_full_search();
+            check_held(final_code());
+        end else if (scenario == "override_search") begin
+            pulse_reset();
+            run_search(1, wait_cycles + 2);
+            hold_override(TIMEOUT + 3, 1'b0, 0);
+            check_full_search();
+            check_held(final_code());
+        end else if (scenario == "override_short") begin
+            // Cover one launch and miss every falling edge
+            pulse_reset();
+            run_search(1, wait_cycles + 2);
+            @(negedge clk);
+            #5 expect_search_edge(wait_cycles + 3);
+            #25 override_en = 1'b1;
+            override_code = 5'd30;
+            #1 expect_outputs("short override", 30, 1'b1, 1'b0, 1'b0);
+            #39 override_en = 1'b0;
+            #1 expect_outputs("short override released", MID_CODE, 1'b0, 1'b1, 1'b0);
+            check_full_search();
+            check_held(final_code());
+        end else if (scenario == "override_last") begin
+            // Rise just before the last decision
+            pulse_reset();
+            run_search(1, end_edge - 1);
+            #35 override_en = 1'b1;
+            override_code = 5'd1;
+            hold_override(3, 1'b0, 0);
+            check_full_search();
+            check_held(final_code());
+        end else if (scenario == "override_after") begin
+            pulse_reset();
+            check_full_search();
+            run_search(end_edge + 1, end_edge + 3);
+            hold_override(10, 1'b1, final_code());
+            check_held(final_code());
+        end else begin
+            fail("unknown scenario");
+        end
+
+        $display("RESULT %s target %0d checks %0d failures %0d", scenario, requested_target, checks, failures);
+        $finish;
+    end
+
+    // Stop a bench that hangs after a bounded number of cycles
+    initial begin
+        #(PERIOD * 400);
+        fail("bench did not finish");
+        $display("RESULT %s target %0d checks %0d failures %0d", scenario, requested_target, checks, failures);
+        $finish;
+    end
+
+endmodule
