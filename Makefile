@@ -7,14 +7,17 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/uwb_pulser.toml
 CORNER ?= tt
+BENCH ?= pulser
+JOBS ?= $(shell nproc)
 
 LEAVES := delay_cell tap_gate pa_unit bias phase_detector
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl sim test signoff clean
+.PHONY: all netlists rtl sim bench mismatch budget pytest signoff test clean
 
 all: netlists rtl
 
+# Netlist the xschem leaf cells
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
@@ -22,11 +25,42 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@
 
+# Compile cal_sar for d_cosim
 rtl: build/rtl/cal_sar.vvp
 
 build/rtl/cal_sar.vvp: rtl/cal_sar.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Run the whole circuit at typical
+sim: all
+	signoff sim $(CONFIG) pulser --corner tt
+
+# Run one bench at one corner
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the line and ratio benches with 30 mismatch samples
+mismatch: all
+	signoff sim $(CONFIG) line_mismatch ratio --corner tt --samples 30 -j $(JOBS)
+
+# Regenerate the error budget document
+budget:
+	$(PYTHON) -m uwb_measure.budget
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG) -j $(JOBS)
+
+# CI's test command: sign-off, the project's own tests, and the open items
+test: all
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
+	$(PYTHON) -m pytest -q tests
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
 
 clean:
 	rm -rf build

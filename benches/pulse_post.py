@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from uwb_measure import (FIGURE_NAMES, WaveformError, crossings, integrate, lowest, measure_pulse,  # noqa: E402
                          read_wrdata, window, worst_figures)
 
-# Lowest drain voltage at which the PA stack keeps its current, an estimate
-COMPLIANCE_V = 0.40
+# Stack compliance at ss_hot: the drain voltage at which a unit current is 1% below its value at 1.2 V (a DC sweep of pa_unit)
+COMPLIANCE_V = 0.67
 
 PERIOD_S = 100e-9
 PULSE_LEAD_S = 1e-9

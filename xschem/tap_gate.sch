@@ -41,17 +41,17 @@ C {lab_pin.sym} 420 -300 0 0 {name=l23 lab=VSSD}
 C {lab_pin.sym} 420 -270 0 0 {name=l24 lab=VSSD}
 T {3/6 um: its delay is the one that the B path must match} 460 -395 0 0 0.2 0.2 {}
 T {B path balance load} 360 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -160 0 0 {name=MDP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -160 0 0 {name=MDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -160 0 0 {name=l25 lab=b1}
 C {lab_pin.sym} 420 -190 0 0 {name=l26 lab=VDDD}
 C {lab_pin.sym} 420 -160 0 0 {name=l27 lab=VDDD}
 C {lab_pin.sym} 420 -130 0 0 {name=l28 lab=bd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -80 0 0 {name=MDN l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -80 0 0 {name=MDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -80 0 0 {name=l29 lab=b1}
 C {lab_pin.sym} 420 -110 0 0 {name=l30 lab=bd}
 C {lab_pin.sym} 420 -80 0 0 {name=l31 lab=VSSD}
 C {lab_pin.sym} 420 -50 0 0 {name=l32 lab=VSSD}
-T {dummy inverter on b1: 1.2/2.4 um slows the B path by the A path's extra stage (pulse width equals the tap spacing at tt)} 460 -175 0 0 0.2 0.2 {}
+T {dummy inverter on b1: 0.5/1 um slows the B path by the A path's extra stage (pulse width equals the tap spacing at tt)} 460 -175 0 0 0.2 0.2 {}
 T {NAND of a2, b1 and EN} 760 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -380 0 0 {name=MXPA l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -380 0 0 {name=l33 lab=a2}
@@ -86,40 +86,40 @@ C {lab_pin.sym} 820 -130 0 0 {name=l54 lab=n2}
 C {lab_pin.sym} 820 -100 0 0 {name=l55 lab=VSSD}
 C {lab_pin.sym} 820 -70 0 0 {name=l56 lab=VSSD}
 T {b1 on top: the B edge pulls x down through a stack already on} 860 -275 0 0 0.2 0.2 {}
-T {pulse driver, fan-out near 3 into 150 fF (nine unit switches and wire)} 360 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 80 0 0 {name=MD1P l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pulse driver, fan-out near 4 a stage into 0.9 pF (nine unit switches and the wire)} 360 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 80 0 0 {name=MD1P l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 80 0 0 {name=l57 lab=x}
 C {lab_pin.sym} 420 50 0 0 {name=l58 lab=VDDD}
 C {lab_pin.sym} 420 80 0 0 {name=l59 lab=VDDD}
 C {lab_pin.sym} 420 110 0 0 {name=l60 lab=y1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MD1N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MD1N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 160 0 0 {name=l61 lab=x}
 C {lab_pin.sym} 420 130 0 0 {name=l62 lab=y1}
 C {lab_pin.sym} 420 160 0 0 {name=l63 lab=VSSD}
 C {lab_pin.sym} 420 190 0 0 {name=l64 lab=VSSD}
-T {3/6 um} 460 65 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 80 0 0 {name=MD2P l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6/12 um} 460 65 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 80 0 0 {name=MD2P l=0.13u w=48u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 80 0 0 {name=l65 lab=y1}
 C {lab_pin.sym} 620 50 0 0 {name=l66 lab=VDDD}
 C {lab_pin.sym} 620 80 0 0 {name=l67 lab=VDDD}
 C {lab_pin.sym} 620 110 0 0 {name=l68 lab=y2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=MD2N l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=MD2N l=0.13u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 160 0 0 {name=l69 lab=y1}
 C {lab_pin.sym} 620 130 0 0 {name=l70 lab=y2}
 C {lab_pin.sym} 620 160 0 0 {name=l71 lab=VSSD}
 C {lab_pin.sym} 620 190 0 0 {name=l72 lab=VSSD}
-T {8/16 um} 660 65 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 80 0 0 {name=MD3P l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {24/48 um} 660 65 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 80 0 0 {name=MD3P l=0.13u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 80 0 0 {name=l73 lab=y2}
 C {lab_pin.sym} 820 50 0 0 {name=l74 lab=VDDD}
 C {lab_pin.sym} 820 80 0 0 {name=l75 lab=VDDD}
 C {lab_pin.sym} 820 110 0 0 {name=l76 lab=P}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MD3N l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MD3N l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 160 0 0 {name=l77 lab=y2}
 C {lab_pin.sym} 820 130 0 0 {name=l78 lab=P}
 C {lab_pin.sym} 820 160 0 0 {name=l79 lab=VSSD}
 C {lab_pin.sym} 820 190 0 0 {name=l80 lab=VSSD}
-T {20/40 um, 5 um fingers: 40 ps edges on the pulse} 860 65 0 0 0.2 0.2 {}
+T {100/200 um, 5 um fingers: 40 ps edges into nine switches} 860 65 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=A}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=B}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=EN}

@@ -1,0 +1,106 @@
+* Generator bench circuit
+
+.include ../spice/delay_line.spice
+.include ../spice/pa_array.spice
+.include ../spice/uwb_pulser.spice
+.include ../spice/package.spice
+.include ../spice/cal_sar_logic.spice
+
+.param ramp_start=10n ramp_stop=210n iref_value=100u
+
+* board supply: bench source, trace and decoupling
+vsupply supply_src 0 pwl(0 0 {ramp_start} 0 {ramp_stop} {vdd})
+rsupply supply_src vdd_board 0.1
+cboard vdd_board board_esr 100n
+rboard board_esr 0 0.02
+vmeasure vdd_board vdd_pcb 0
+
+* reference current, ramped with the supply, 1 Mohm output impedance
+iref vdd_pcb iref_b pwl(0 0 {ramp_start} 0 {ramp_stop} {iref_value})
+riref iref_b 0 1meg
+
+* clock (LAUNCH) and reference edge 1.25 ns later, 50 ohm drivers with 50 ps edges
+vclock clock_src 0 pulse(0 {vdd} 300n 50p 50p 49.95n 100n)
+rclock clock_src launch_b 50
+vreference reference_src 0 pulse(0 {vdd} 301.25n 50p 50p 49.95n 100n)
+rreference reference_src ref_b 50
+
+* reset follows the supply ramp
+vreset reset_src 0 pwl(0 0 {ramp_stop} 0 {ramp_stop+1n} {vdd})
+rreset reset_src rstn_b 1k
+
+* package and antenna
+xpackage outp outn vddl vssl vddd vssd vssp launch ref iref rstn ant vdd_pcb 0 launch_b ref_b iref_b rstn_b package
+rantenna ant 0 50
+
+* generator and its calibration logic
+xdut launch ref iref t0 t1 t2 t3 t4 pulse_en cal_en early outp outn vddl vssl vddd vssd vssp uwb_pulser
+xlogic launch rstn early override_en override4 override3 override2 override1 override0 t4 t3 t2 t1 t0 pulse_en cal_en
++ cal_done vddd vssd cal_sar_logic
+
+.save v(ant) v(cal_done) v(pulse_en) v(clock_src) v(vdd_pcb) i(vmeasure) v(outp) v(outn) v(vssp) v(xdut.vcas) v(xdut.vbn)
+.save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10)
+.save v(xdut.xpa.xpa1_group1_unit1.mid) v(xdut.xpa.xpa1_group1_unit1.tail)
+.save v(xdut.xpa.xpa1_group2_unit1.mid) v(xdut.xpa.xpa1_group2_unit1.tail)
+.save v(xdut.xpa.xpa1_group3_unit1.mid) v(xdut.xpa.xpa1_group3_unit1.tail)
+.save v(xdut.xpa.xpa1_group4_unit1.mid) v(xdut.xpa.xpa1_group4_unit1.tail)
+.save v(xdut.xpa.xpa1_group5_unit1.mid) v(xdut.xpa.xpa1_group5_unit1.tail)
+.save v(xdut.xpa.xpa1_group6_unit1.mid) v(xdut.xpa.xpa1_group6_unit1.tail)
+.save v(xdut.xpa.xpa2_group1_unit1.mid) v(xdut.xpa.xpa2_group1_unit1.tail)
+.save v(xdut.xpa.xpa2_group2_unit1.mid) v(xdut.xpa.xpa2_group2_unit1.tail)
+.save v(xdut.xpa.xpa2_group3_unit1.mid) v(xdut.xpa.xpa2_group3_unit1.tail)
+.save v(xdut.xpa.xpa2_group4_unit1.mid) v(xdut.xpa.xpa2_group4_unit1.tail)
+.save v(xdut.xpa.xpa2_group5_unit1.mid) v(xdut.xpa.xpa2_group5_unit1.tail)
+.save v(xdut.xpa.xpa2_group6_unit1.mid) v(xdut.xpa.xpa2_group6_unit1.tail)
+.save v(xdut.xpa.xpa3_group1_unit1.mid) v(xdut.xpa.xpa3_group1_unit1.tail)
+.save v(xdut.xpa.xpa3_group2_unit1.mid) v(xdut.xpa.xpa3_group2_unit1.tail)
+.save v(xdut.xpa.xpa3_group3_unit1.mid) v(xdut.xpa.xpa3_group3_unit1.tail)
+.save v(xdut.xpa.xpa3_group4_unit1.mid) v(xdut.xpa.xpa3_group4_unit1.tail)
+.save v(xdut.xpa.xpa3_group5_unit1.mid) v(xdut.xpa.xpa3_group5_unit1.tail)
+.save v(xdut.xpa.xpa3_group6_unit1.mid) v(xdut.xpa.xpa3_group6_unit1.tail)
+
+.control
+* XSPICE would cut trtol to 1, which stalls the steps at the package's coupled windings
+set xtrtol=7
+run
+
+* figures' waveforms
+let ant = v(ant)
+let clk = v(clock_src)
+let psup = v(vdd_pcb)*i(vmeasure)
+
+* highest |Vgs|, |Vgd| or |Vds| of any PA device; units of a group share their nodes' waveforms
+let vstress = 0*time
+foreach pa 1 2 3
+  foreach group 1 2 3 4 5 6
+    let pulse = 2*$pa - 2 + $group
+    let odd = pulse - 2*floor(pulse/2)
+    set line = "$&pulse"
+    if odd > 0.5
+      let drain = v(outp)
+    else
+      let drain = v(outn)
+    end
+    let gate = v(xdut.p$line)
+    let mid = v(xdut.xpa.xpa{$pa}_group{$group}_unit1.mid)
+    let tail = v(xdut.xpa.xpa{$pa}_group{$group}_unit1.tail)
+    let cascode = 0.5*(abs(v(xdut.vcas) - mid) + abs(v(xdut.vcas) - drain) + abs(abs(v(xdut.vcas) - mid) - abs(v(xdut.vcas) - drain)))
+    let cascode = 0.5*(cascode + abs(drain - mid) + abs(cascode - abs(drain - mid)))
+    let switch = 0.5*(abs(gate - tail) + abs(gate - mid) + abs(abs(gate - tail) - abs(gate - mid)))
+    let switch = 0.5*(switch + abs(mid - tail) + abs(switch - abs(mid - tail)))
+    let source = 0.5*(abs(v(xdut.vbn) - v(vssp)) + abs(v(xdut.vbn) - tail) + abs(abs(v(xdut.vbn) - v(vssp)) - abs(v(xdut.vbn) - tail)))
+    let source = 0.5*(source + abs(tail - v(vssp)) + abs(source - abs(tail - v(vssp))))
+    let unit = 0.5*(cascode + switch + abs(cascode - switch))
+    let unit = 0.5*(unit + source + abs(unit - source))
+    let vstress = 0.5*(vstress + unit + abs(vstress - unit))
+  end
+end
+
+* lowest drain-to-VSSP voltage of a drain whose units conduct, 10 V where none does
+let half = 0.5*v(vdd_pcb)
+let onp = (v(xdut.p1) gt half) + (v(xdut.p3) gt half) + (v(xdut.p5) gt half) + (v(xdut.p7) gt half) + (v(xdut.p9) gt half)
+let onn = (v(xdut.p2) gt half) + (v(xdut.p4) gt half) + (v(xdut.p6) gt half) + (v(xdut.p8) gt half) + (v(xdut.p10) gt half)
+let lowp = v(outp) - v(vssp) + 10*(onp lt 0.5)
+let lown = v(outn) - v(vssp) + 10*(onn lt 0.5)
+let vdrain = 0.5*(lowp + lown - abs(lowp - lown))
+.endc

@@ -1,0 +1,74 @@
+* line_mismatch: pulse edges of the delay line and tap gates at the typical calibrated code
+.include ../spice/delay_line.spice
+.include ../spice/pa_array.spice
+
+.param code=11 iref_value=100u
+
+* supplies with their pad resistance
+vsupply supply 0 {vdd}
+rline supply vddl 0.2
+rdriver supply vddd 0.2
+
+* bias, the reference current from a 1 Mohm bench source
+iref supply iref {iref_value}
+riref supply iref 1meg
+xbias iref vbn vcas vstp vstn vddl 0 0 bias
+
+* trim code and PULSE_EN through kit buffers, as the logic drives them
+vtrim4 trim_src4 0 {vdd*floor(code/16)}
+vtrim3 trim_src3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim2 trim_src2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1 trim_src1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 trim_src0 0 {vdd*(code-2*floor(code/2))}
+vpulse_en pulse_en_src 0 {vdd}
+xtrim4 t4 trim_src4 vddd 0 sg13g2_buf_2
+xtrim3 t3 trim_src3 vddd 0 sg13g2_buf_2
+xtrim2 t2 trim_src2 vddd 0 sg13g2_buf_2
+xtrim1 t1 trim_src1 vddd 0 sg13g2_buf_2
+xtrim0 t0 trim_src0 vddd 0 sg13g2_buf_2
+xpulse_en pulse_en pulse_en_src vddd 0 sg13g2_buf_2
+
+* launch edge from a 50 ohm driver
+vlaunch launch_src 0 pulse(0 {vdd} 5n 50p 50p 20n 40n)
+rlaunch launch_src launch 50
+
+* line, tap gates and the PA gates that load them, drains on the supply through the balun's resistance
+xline launch pulse_en t0 t1 t2 t3 t4 vstp vstn p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 tap10 vddl 0 vddd 0 delay_line
+xarray p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 vbn vcas outp outn outp outn outp outn 0 pa_array
+rdrain_p outp supply 20
+rdrain_n outn supply 20
+cwire1 p1 0 50f
+cwire2 p2 0 50f
+cwire3 p3 0 50f
+cwire4 p4 0 50f
+cwire5 p5 0 50f
+cwire6 p6 0 50f
+cwire7 p7 0 50f
+cwire8 p8 0 50f
+cwire9 p9 0 50f
+cwire10 p10 0 50f
+xtap_load tap_load tap10 vddl 0 sg13g2_buf_1
+
+.save v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(xline.q0) v(xline.q10)
+.tran 1p 9n 0 100p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+let tap0 = v(xline.q0)
+let tap10 = v(xline.q10)
+let p1 = v(p1)
+let p2 = v(p2)
+let p3 = v(p3)
+let p4 = v(p4)
+let p5 = v(p5)
+let p6 = v(p6)
+let p7 = v(p7)
+let p8 = v(p8)
+let p9 = v(p9)
+let p10 = v(p10)
+wrdata line.txt tap0 tap10 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10
+.endc
+.end

@@ -1,0 +1,29 @@
+* untrimmed: the generator held at the typical calibrated code by the override pin
+.include generator.spi
+
+* code that calibration picks at tt, applied after the bias has settled
+.param override_code=11 override_at=1550n
+vovr_en override_en_src 0 pwl(0 0 {override_at} 0 {override_at+1n} {vdd})
+rovr_en override_en_src override_en 1k
+vovr4 override4_src 0 {vdd*floor(override_code/16)}
+vovr3 override3_src 0 {vdd*(floor(override_code/8)-2*floor(override_code/16))}
+vovr2 override2_src 0 {vdd*(floor(override_code/4)-2*floor(override_code/8))}
+vovr1 override1_src 0 {vdd*(floor(override_code/2)-2*floor(override_code/4))}
+vovr0 override0_src 0 {vdd*(override_code-2*floor(override_code/2))}
+rovr4 override4_src override4 1k
+rovr3 override3_src override3 1k
+rovr2 override2_src override2 1k
+rovr1 override1_src override1 1k
+rovr0 override0_src override0 1k
+
+* two pulses after PULSE_EN, which the override raises
+.tran 1p 1725n 0 200p
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+let done = v(pulse_en)
+wrdata pulser.txt ant done clk psup vstress vdrain
+.endc
+.end

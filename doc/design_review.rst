@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan of the generator was reviewed before design work by reviewers who worked concrete cases through it.
+A second set of cases, found by reading the plan and the specification, came later. This table keeps every
+finding, its failing case, how severe it is, the fix, and the test or run that covers it. Where the covering run
+is not built yet, the table says so, and the item is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The detector compared tap 10 through the launch and tap 10 buffers with a bare reference edge, so the
+       search shortened every tap by a tenth of both buffer delays and the centre moved above 4.2 GHz.
+     - High
+     - REF passes through copies of the launch buffer, the launch stage and the tap 10 buffer, each with the
+       load that its original sees. The detector conditions D and CLK through identical gates.
+     - Bench calibration prints the ten-stage delay at the chosen code; row centre_frequency at every corner.
+   * - R2
+     - The balun ratio was inverted and the drain swing left out the bond wire, so the swing came out near
+       twice the budget.
+     - High
+     - n is secondary over half-primary turns (1.5), chosen with two bond wires a drain pad from the drain
+       impedance at 4 GHz; the reasons are in the package model.
+     - Bench pulser prints drain_headroom_v; project row drain_headroom at every corner.
+   * - R3
+     - At ff and 1.32 V the idle drain rises well above the supply, so a rule of 1.32 V across any two
+       terminals could not hold.
+     - High
+     - The rule is per device: Vgs, Vgd and Vds within 1.32 V, ringing included.
+     - Bench pulser prints device_vmax_v over the ramp and the pulses; project row device_voltage at every
+       corner.
+   * - R4
+     - At ss and 1.08 V the ring of a 9-unit step through the bond wire pulls the drain below the stack's
+       compliance, and the 9-unit segments lose current.
+     - High
+     - Ratio, bond wires and switch edge chosen together; two wires a drain pad and four on VSSP.
+     - Project row drain_headroom at ss_hot and ss_cold; row rejection.
+   * - R5
+     - Plain inverters spread about 2:1 over the corners, which needs a trim step near 4.6% and puts the
+       centre outside 3.8 to 4.2 GHz.
+     - High
+     - The delay cells are starved from IREF, and the bank gives a step under 3.3%. The search ends on the
+       short-tap side.
+     - Bench calibration prints trim_step_pct (at the chosen code) and trim_step_min_pct; project rows trim_step and
+       trim_monotonic; row centre_frequency at every corner.
+   * - R6
+     - A unit sigma of 1% reaches 3% ratio error at 3 sigma, and short source devices add the kit's length
+       error.
+     - High
+     - Source device 112 um by 0.7 um (WL 78 um2), about 0.35% unit sigma.
+     - Row ratio_error, 30 samples.
+   * - R7
+     - The rejection allocations, taken with mismatch, reached -36 dBc at 99%, with no line for the tap gates.
+     - High
+     - One Monte Carlo budget with all terms (the error budget document). A mismatch bench of the line and
+       tap gates at the calibrated code is listed as not built yet.
+     - The error budget document; the line mismatch bench is pending.
+   * - R8
+     - The model's current waveform lacked the package, and a signed delta would pass a 6 dB error.
+     - Medium
+     - Both go through the package model, and the figure is the absolute difference.
+     - Row model_agreement; the model is not built yet.
+   * - R9
+     - One enable drove both the tap gates and the detector, so the search ended at code 0 or 31.
+     - Medium
+     - Separate PULSE_EN and CAL_EN.
+     - Bench calibration; the cal_sar tests.
+   * - R10
+     - Clocked by REF, the logic registered the previous decision.
+     - Medium
+     - EARLY is sampled on the falling edge of the clock, 50 ns after the decision.
+     - Bench calibration; a cal_sar test runs a copy that samples on the rising edge and must fail.
+   * - R11
+     - The tap drivers shared the line's rail and sagged it during emission, which moved the centre.
+     - Medium
+     - Separate supply and ground pads for the line, the drivers and the PA, each with on-chip decoupling, and
+       the chip fed through the package's supply bond wires.
+     - Bench pulser at every corner.
+   * - R12
+     - Two long whole-circuit runs at four corners far exceeded the CI time.
+     - Medium
+     - Whole-circuit runs end two pulses after CAL_DONE; the code sweep uses the generator without package.
+     - CI time in the CI log.
+   * - S1
+     - No bench sees mismatch of the delay line and tap gates, so a line with 2% stage sigma could pass every
+       row while missing -35 dBc.
+     - High
+     - A fixed-seed mismatch bench of the line and tap gates at the calibrated code, holding the resulting
+       rejection to -35 dBc, is to be added.
+     - Not built yet; listed in ``signoff/pending``.
+   * - S2
+     - The search could start before the bias that starves the line has settled, and end five codes short.
+     - High
+     - cal_sar waits 16 cycles after reset before its first trial, and the search still ends by cycle 21 of
+       the 32 allowed. The calibration bench releases reset as the supply ramp ends.
+     - Bench calibration at every corner (rows calibration_error and calibration_cycles); the cal_sar tests.
+   * - S3
+     - Override during the search left a false stored code, which took effect with PULSE_EN high when the
+       override was released.
+     - High
+     - An unfinished search is held in its initial state while override_en is high; on release PULSE_EN drops
+       and the search runs in full.
+     - The cal_sar tests (override before, during and after the search, over all 32 targets).
+   * - S4
+     - The highest device voltage was printed, but no row held it, so an overstressed output stage could be
+       signed off.
+     - High
+     - A binding project row holds device_vmax_v to 1.32 V at every corner.
+     - Project row device_voltage, bench pulser.

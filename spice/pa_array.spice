@@ -1,0 +1,114 @@
+* PA unit array
+
+.subckt pa_array P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 VBN VCAS OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 VSSP
+
+* PA 1, pulses P1 to P6
+xpa1_group1_unit1 P1 VBN VCAS OUTP1 VSSP pa_unit
+xpa1_group2_unit1 P2 VBN VCAS OUTN1 VSSP pa_unit
+xpa1_group2_unit2 P2 VBN VCAS OUTN1 VSSP pa_unit
+xpa1_group2_unit3 P2 VBN VCAS OUTN1 VSSP pa_unit
+xpa1_group3_unit1 P3 VBN VCAS OUTP1 VSSP pa_unit
+xpa1_group3_unit2 P3 VBN VCAS OUTP1 VSSP pa_unit
+xpa1_group3_unit3 P3 VBN VCAS OUTP1 VSSP pa_unit
+xpa1_group3_unit4 P3 VBN VCAS OUTP1 VSSP pa_unit
+xpa1_group3_unit5 P3 VBN VCAS OUTP1 VSSP pa_unit
+xpa1_group4_unit1 P4 VBN VCAS OUTN1 VSSP pa_unit
+xpa1_group4_unit2 P4 VBN VCAS OUTN1 VSSP pa_unit
+xpa1_group4_unit3 P4 VBN VCAS OUTN1 VSSP pa_unit
+xpa1_group4_unit4 P4 VBN VCAS OUTN1 VSSP pa_unit
+xpa1_group4_unit5 P4 VBN VCAS OUTN1 VSSP pa_unit
+xpa1_group5_unit1 P5 VBN VCAS OUTP1 VSSP pa_unit
+xpa1_group5_unit2 P5 VBN VCAS OUTP1 VSSP pa_unit
+xpa1_group5_unit3 P5 VBN VCAS OUTP1 VSSP pa_unit
+xpa1_group6_unit1 P6 VBN VCAS OUTN1 VSSP pa_unit
+
+* PA 2, pulses P3 to P8
+xpa2_group1_unit1 P3 VBN VCAS OUTP2 VSSP pa_unit
+xpa2_group2_unit1 P4 VBN VCAS OUTN2 VSSP pa_unit
+xpa2_group2_unit2 P4 VBN VCAS OUTN2 VSSP pa_unit
+xpa2_group2_unit3 P4 VBN VCAS OUTN2 VSSP pa_unit
+xpa2_group3_unit1 P5 VBN VCAS OUTP2 VSSP pa_unit
+xpa2_group3_unit2 P5 VBN VCAS OUTP2 VSSP pa_unit
+xpa2_group3_unit3 P5 VBN VCAS OUTP2 VSSP pa_unit
+xpa2_group3_unit4 P5 VBN VCAS OUTP2 VSSP pa_unit
+xpa2_group3_unit5 P5 VBN VCAS OUTP2 VSSP pa_unit
+xpa2_group4_unit1 P6 VBN VCAS OUTN2 VSSP pa_unit
+xpa2_group4_unit2 P6 VBN VCAS OUTN2 VSSP pa_unit
+xpa2_group4_unit3 P6 VBN VCAS OUTN2 VSSP pa_unit
+xpa2_group4_unit4 P6 VBN VCAS OUTN2 VSSP pa_unit
+xpa2_group4_unit5 P6 VBN VCAS OUTN2 VSSP pa_unit
+xpa2_group5_unit1 P7 VBN VCAS OUTP2 VSSP pa_unit
+xpa2_group5_unit2 P7 VBN VCAS OUTP2 VSSP pa_unit
+xpa2_group5_unit3 P7 VBN VCAS OUTP2 VSSP pa_unit
+xpa2_group6_unit1 P8 VBN VCAS OUTN2 VSSP pa_unit
+
+* PA 3, pulses P5 to P10
+xpa3_group1_unit1 P5 VBN VCAS OUTP3 VSSP pa_unit
+xpa3_group2_unit1 P6 VBN VCAS OUTN3 VSSP pa_unit
+xpa3_group2_unit2 P6 VBN VCAS OUTN3 VSSP pa_unit
+xpa3_group2_unit3 P6 VBN VCAS OUTN3 VSSP pa_unit
+xpa3_group3_unit1 P7 VBN VCAS OUTP3 VSSP pa_unit
+xpa3_group3_unit2 P7 VBN VCAS OUTP3 VSSP pa_unit
+xpa3_group3_unit3 P7 VBN VCAS OUTP3 VSSP pa_unit
+xpa3_group3_unit4 P7 VBN VCAS OUTP3 VSSP pa_unit
+xpa3_group3_unit5 P7 VBN VCAS OUTP3 VSSP pa_unit
+xpa3_group4_unit1 P8 VBN VCAS OUTN3 VSSP pa_unit
+xpa3_group4_unit2 P8 VBN VCAS OUTN3 VSSP pa_unit
+xpa3_group4_unit3 P8 VBN VCAS OUTN3 VSSP pa_unit
+xpa3_group4_unit4 P8 VBN VCAS OUTN3 VSSP pa_unit
+xpa3_group4_unit5 P8 VBN VCAS OUTN3 VSSP pa_unit
+xpa3_group5_unit1 P9 VBN VCAS OUTP3 VSSP pa_unit
+xpa3_group5_unit2 P9 VBN VCAS OUTP3 VSSP pa_unit
+xpa3_group5_unit3 P9 VBN VCAS OUTP3 VSSP pa_unit
+xpa3_group6_unit1 P10 VBN VCAS OUTN3 VSSP pa_unit
+
+* Dummies around the array, held off
+xdummy1 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy2 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy3 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy4 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy5 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy6 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy7 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy8 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy9 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy10 VSSP VBN VCAS VSSP VSSP pa_unit
+* gate-load dummies: every pulse line drives exactly nine switch gates, so every group sees the same edge.
+* Their drains sit on VSSP, so they carry no current.
+xload_p1_1 P1 VBN VCAS VSSP VSSP pa_unit
+xload_p1_2 P1 VBN VCAS VSSP VSSP pa_unit
+xload_p1_3 P1 VBN VCAS VSSP VSSP pa_unit
+xload_p1_4 P1 VBN VCAS VSSP VSSP pa_unit
+xload_p1_5 P1 VBN VCAS VSSP VSSP pa_unit
+xload_p1_6 P1 VBN VCAS VSSP VSSP pa_unit
+xload_p1_7 P1 VBN VCAS VSSP VSSP pa_unit
+xload_p1_8 P1 VBN VCAS VSSP VSSP pa_unit
+xload_p2_1 P2 VBN VCAS VSSP VSSP pa_unit
+xload_p2_2 P2 VBN VCAS VSSP VSSP pa_unit
+xload_p2_3 P2 VBN VCAS VSSP VSSP pa_unit
+xload_p2_4 P2 VBN VCAS VSSP VSSP pa_unit
+xload_p2_5 P2 VBN VCAS VSSP VSSP pa_unit
+xload_p2_6 P2 VBN VCAS VSSP VSSP pa_unit
+xload_p3_1 P3 VBN VCAS VSSP VSSP pa_unit
+xload_p3_2 P3 VBN VCAS VSSP VSSP pa_unit
+xload_p3_3 P3 VBN VCAS VSSP VSSP pa_unit
+xload_p4_1 P4 VBN VCAS VSSP VSSP pa_unit
+xload_p7_1 P7 VBN VCAS VSSP VSSP pa_unit
+xload_p8_1 P8 VBN VCAS VSSP VSSP pa_unit
+xload_p8_2 P8 VBN VCAS VSSP VSSP pa_unit
+xload_p8_3 P8 VBN VCAS VSSP VSSP pa_unit
+xload_p9_1 P9 VBN VCAS VSSP VSSP pa_unit
+xload_p9_2 P9 VBN VCAS VSSP VSSP pa_unit
+xload_p9_3 P9 VBN VCAS VSSP VSSP pa_unit
+xload_p9_4 P9 VBN VCAS VSSP VSSP pa_unit
+xload_p9_5 P9 VBN VCAS VSSP VSSP pa_unit
+xload_p9_6 P9 VBN VCAS VSSP VSSP pa_unit
+xload_p10_1 P10 VBN VCAS VSSP VSSP pa_unit
+xload_p10_2 P10 VBN VCAS VSSP VSSP pa_unit
+xload_p10_3 P10 VBN VCAS VSSP VSSP pa_unit
+xload_p10_4 P10 VBN VCAS VSSP VSSP pa_unit
+xload_p10_5 P10 VBN VCAS VSSP VSSP pa_unit
+xload_p10_6 P10 VBN VCAS VSSP VSSP pa_unit
+xload_p10_7 P10 VBN VCAS VSSP VSSP pa_unit
+xload_p10_8 P10 VBN VCAS VSSP VSSP pa_unit
+.ends pa_array

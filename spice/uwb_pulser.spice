@@ -1,0 +1,53 @@
+* uwb_pulser
+
+.subckt uwb_pulser LAUNCH REF IREF T0 T1 T2 T3 T4 PULSE_EN CAL_EN EARLY OUTP OUTN VDDL VSSL VDDD VSSD VSSP
+
+* bias
+xbias IREF VBN VCAS VSTP VSTN VDDL VSSL VSSP bias
+
+* delay line and tap gates
+xline LAUNCH PULSE_EN T0 T1 T2 T3 T4 VSTP VSTN P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 TAP10 VDDL VSSL VDDD VSSD delay_line
+
+* reference path, a copy of the launch buffer, launch stage and tap 10 buffer
+xrin1 r1 REF VDDL VSSL sg13g2_inv_1
+xrin2 r2 r1 VDDL VSSL sg13g2_inv_2
+xrin3 r3 r2 VDDL VSSL sg13g2_inv_4
+xrd0 r3 rq0 T0 T1 T2 T3 T4 VSTP VSTN VDDL VSSL delay_cell
+xrga rq0 VSSD VSSD rpa VDDD VSSD tap_gate
+xrgb VSSD rq0 VSSD rpb VDDD VSSD tap_gate
+xrd11 rq0 rq11 T0 T1 T2 T3 T4 VSTP VSTN VDDL VSSL delay_cell
+xrout1 ro1 rq11 VDDL VSSL sg13g2_inv_1
+xrout2 ro2 ro1 VDDL VSSL sg13g2_inv_2
+xrout3 REFD ro2 VDDL VSSL sg13g2_inv_4
+cwrq0 rq0 VSSL 5f
+
+* phase detector
+xpd TAP10 REFD CAL_EN EARLY VDDL VSSL phase_detector
+
+* power amplifier, its three drain pairs joined here
+xpa P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 VBN VCAS OUTP OUTN OUTP OUTN OUTP OUTN VSSP pa_array
+
+* estimated wire loads: pulse lines, 250 um from the tap gates across the array
+cwp1 P1 VSSD 50f
+cwp2 P2 VSSD 50f
+cwp3 P3 VSSD 50f
+cwp4 P4 VSSD 50f
+cwp5 P5 VSSD 50f
+cwp6 P6 VSSD 50f
+cwp7 P7 VSSD 50f
+cwp8 P8 VSSD 50f
+cwp9 P9 VSSD 50f
+cwp10 P10 VSSD 50f
+cwtap TAP10 VSSL 20f
+cwref REFD VSSL 20f
+cwcal CAL_EN VSSL 40f
+cwearly EARLY VSSL 40f
+
+* supply decoupling, cap_cmim, one group a rail
+xcdl VDDL VSSL cap_cmim w=50e-6 l=50e-6 m=14
+xcdd VDDD VSSD cap_cmim w=50e-6 l=50e-6 m=80
+
+* ground ties: the PA gates return their drive charge to VSSP, and the tap gates read the line against VSSL
+xcgp VSSD VSSP cap_cmim w=50e-6 l=50e-6 m=54
+xcgl VSSL VSSD cap_cmim w=50e-6 l=50e-6 m=27
+.ends uwb_pulser

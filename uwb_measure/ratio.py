@@ -1,0 +1,116 @@
+"""Injecting-to-main amplitude ratio of the PA groups"""
+
+import numpy as np
+
+from .waveform import WaveformError, crossings, integrate
+
+GROUP_UNITS = (1, 3, 5, 5, 3, 1)
+MAIN_SHAPE = np.array([0, -1, 1, -1, 1, 0], dtype=float)
+INJECTING_SHAPE = np.array([1, 1, 1, -1, -1, -1], dtype=float) / 4
+NOMINAL_RATIO = 1.0
+PA_COUNT = 3
+PULSE_COUNT = 10
+
+# Averages take the last third of each gate step, where VBN has settled from the kick of the step,
+# and stop short of the next edge by a thirtieth of the step.
+SETTLED_FRACTION = 1 / 3
+EDGE_FRACTION = 1 / 30
+
+
+class RatioError(Exception):
+    """Group currents from which no ratio can be taken."""
+
+
+def fit_amplitudes(currents):
+    """Main and injecting amplitudes of a PA's six signed group currents, by least squares."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (6,):
+        raise RatioError(f"a PA has six group currents, not {currents.size}")
+    if not np.isfinite(currents).all():
+        raise RatioError(f"a group current is not a finite number: {currents.tolist()}")
+    shapes = np.column_stack((MAIN_SHAPE, INJECTING_SHAPE))
+    (main, injecting), *_ = np.linalg.lstsq(shapes, currents, rcond=None)
+    return float(main), float(injecting)
+
+
+def ratio_error_pct(currents):
+    """Error of the injecting-to-main ratio against its nominal value, in percent."""
+    main, injecting = fit_amplitudes(currents)
+    if abs(main) <= 1e-9 * np.max(np.abs(currents)) or main == 0:
+        raise RatioError(f"the main amplitude of {np.asarray(currents).tolist()} is zero")
+    return (injecting / main / NOMINAL_RATIO - 1) * 100
+
+
+def signed_worst(values):
+    """The value of largest magnitude, with its sign. The first one wins a tie."""
+    values = [float(value) for value in values]
+    if not values:
+        raise RatioError("no values to take the worst of")
+    if not all(np.isfinite(values)):
+        raise RatioError(f"a value is not a finite number: {values}")
+    return max(values, key=abs)
+
+
+def drain_column(pa, pulse):
+    """The wrdata column of the drain source that a pulse's group of a PA pulls."""
+    side = "p" if pulse % 2 else "n"
+    return f"i(vdrain_{side}{pa})"
+
+
+def gate_steps(data, vdd):
+    """(rise, fall) times of each gate's one high step, checked to come one at a time."""
+    time = data["time"]
+    steps = []
+    for pulse in range(1, PULSE_COUNT + 1):
+        name = f"v(p{pulse})"
+        if name not in data:
+            raise WaveformError(f"the run has no column {name}")
+        rises = crossings(time, data[name], vdd / 2, rising=True)
+        falls = crossings(time, data[name], vdd / 2, rising=False)
+        if rises.size != 1 or falls.size != 1 or not rises[0] < falls[0]:
+            raise WaveformError(f"gate P{pulse} must rise once and then fall once, "
+                                f"but it rises {rises.size} and falls {falls.size} times")
+        steps.append((float(rises[0]), float(falls[0])))
+    for (_, fall), (rise, _) in zip(steps, steps[1:]):
+        if rise <= fall:
+            raise WaveformError("two gates are high at once, so the group currents can't be told apart")
+    return steps
+
+
+def _mean(time, values, start, stop):
+    return integrate(time, values, start, stop) / (stop - start)
+
+
+def group_currents(data, vdd):
+    """Each PA's six signed group currents (A), as a list of three arrays.
+
+    A group's current is the rise of its drain current from the idle level just before
+    its gate step to the level at the end of the step. Groups on OUTP count positive,
+    those on OUTN negative.
+    """
+    time = data["time"]
+    steps = gate_steps(data, vdd)
+    starts = [time[0]] + [fall for _, fall in steps[:-1]]
+    result = []
+    for pa in range(1, PA_COUNT + 1):
+        currents = []
+        for group in range(1, 7):
+            pulse = 2 * pa - 2 + group
+            column = drain_column(pa, pulse)
+            if column not in data:
+                raise WaveformError(f"the run has no column {column}")
+            sink = -data[column]
+            rise, fall = steps[pulse - 1]
+            idle_start = starts[pulse - 1]
+            on = _mean(time, sink, fall - (fall - rise) * SETTLED_FRACTION, fall - (fall - rise) * EDGE_FRACTION)
+            idle = rise - idle_start
+            off = _mean(time, sink, rise - idle * SETTLED_FRACTION, rise - idle * EDGE_FRACTION)
+            currents.append((on - off) * (1 if group % 2 else -1))
+        result.append(np.array(currents))
+    return result
+
+
+def unit_current(currents):
+    """Mean current of one unit (A) over every group of every PA."""
+    total = sum(float(np.sum(np.abs(pa))) for pa in currents)
+    return total / (len(currents) * sum(GROUP_UNITS))
