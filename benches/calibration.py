@@ -14,13 +14,15 @@ sys.path.insert(0, str(ROOT))
 from uwb_measure.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 TARGET_S = 1.25e-9
-SWEEP_PERIOD_NS = 30
+SWEEP_PERIOD_NS = 40
 SWEEP_HIGH_NS = 5
 RAMP_NS = 200
 FIRST_LAUNCH_NS = 300
 CLOCK_NS = 100
 LOOP_CYCLES = 24
 IREF_UA = 100
+SWEEP_RELTOL = "3e-4"
+LOOP_RELTOL = "1e-3"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open input file|"
                     r"mismatched XSPICE|no such vector|is not available|failed!?$", re.M)
 
@@ -49,13 +51,20 @@ def logic_netlist(folder):
     return path
 
 
-def common(header, netlist, vdd):
+def common(header, netlist, vdd, array):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    if array:
+        pa = f'.include "{ROOT}/spice/pa_array.spice"'
+    else:
+        # PULSE_EN is low and the bias has settled, so the switch gates sit at 0 V and the bias gates draw no
+        # current: the sweep leaves the array's 208 devices out (85 s to 53 s for three launches at tt)
+        pa = (".subckt pa_array P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 VBN VCAS OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 VSSP\n"
+              ".ends pa_array")
     return f""".include "{header}"
 .include "{netlist}"
 .include "{kit}"
 .include "{ROOT}/spice/delay_line.spice"
-.include "{ROOT}/spice/pa_array.spice"
+{pa}
 .include "{ROOT}/spice/uwb_pulser.spice"
 .param supply={vdd}
 
@@ -71,18 +80,21 @@ def sweep_deck(header, netlist, vdd):
     """One launch at each code, 0 to 31, after one launch to settle, with the trim bits set by kit buffers.
 
     A switch that turns on while its tap is high dumps the charge of its floating plate onto the tap and sends a
-    false edge down the line, so each new code is applied 3.5 ns after a launch, while every tap is low. The line
-    takes up to 20 ns to recover after LAUNCH falls, so LAUNCH is high for 5 ns of each 30 ns.
+    false edge down the line, so each new code is applied 4.5 ns after a launch, while every tap is low. The line
+    takes up to 30 ns to recover after LAUNCH falls at ss_hot, so LAUNCH is high for 5 ns of each 40 ns.
+
+    The sweep runs at reltol 3e-4. Against 1e-4 it reads the ten-stage delay 0.6 to 1.0 ps longer and the step
+    between codes within 0.05 ps, in 0.75 of the time (tt, codes 0 and 1, scratch runs of this deck).
     """
     period = SWEEP_PERIOD_NS
-    lines = [f"* trim sweep at {vdd} V", common(header, netlist, vdd)]
+    lines = [f"* trim sweep at {vdd} V", common(header, netlist, vdd, array=False), f".option reltol={SWEEP_RELTOL}"]
     lines.append("vboard vdd_board 0 {supply}\nrsl vdd_board vddl 0.5\nrsd vdd_board vddd 0.5")
     lines.append(f"iref vdd_board iref {IREF_UA}u\n")
     for bit in range(5):
         points = ["0 0"]
         for code in range(1, 32):
             level = vdd if code >> bit & 1 else 0
-            start = (code + 1) * period + 3.5
+            start = (code + 1) * period + 4.5
             points.append(f"{start:g}n {points[-1].split()[-1]} {start + 0.1:g}n {level:g}")
         lines.append(f"vtrim{bit} trim_src{bit} 0 pwl({' '.join(points)})")
         lines.append(f"rtrim{bit} trim_src{bit} trim_in{bit} 1k")
@@ -104,10 +116,16 @@ def sweep_deck(header, netlist, vdd):
 
 
 def loop_deck(header, netlist, vdd, logic):
-    """The search from a supply ramp, reset released as the ramp ends, the logic in d_cosim."""
+    """The search from a supply ramp, reset released as the ramp ends, the logic in d_cosim.
+
+    The array stays in, as its gate capacitance slows the settling of the bias. The search runs at reltol 1e-3,
+    as in the pulser bench before PULSE_EN: against 1e-4 the ten-stage delay reads 2.6 to 3.6 ps longer, a tenth
+    of a trim step, and the run takes half the time.
+    """
     stop = FIRST_LAUNCH_NS + LOOP_CYCLES * CLOCK_NS
     ramp = f"pwl(0 0 10n 0 {10 + RAMP_NS}n {{supply}})"
-    lines = [f"* trim search at {vdd} V", common(header, netlist, vdd), f'.include "{logic}"']
+    lines = [f"* trim search at {vdd} V", common(header, netlist, vdd, array=True), f'.include "{logic}"',
+             f".option reltol={LOOP_RELTOL}"]
     lines.append(f"vboard vdd_board 0 {ramp}\nrsl vdd_board vddl 0.5\nrsd vdd_board vddd 0.5")
     lines.append(f"iref vdd_board iref pwl(0 0 10n 0 {10 + RAMP_NS}n {IREF_UA}u)")
     lines.append(f"vrst rst_src 0 pwl(0 0 {10 + RAMP_NS}n 0 {11 + RAMP_NS}n {{supply}})\nrrst rst_src rstn 1k")

@@ -6,7 +6,7 @@
 .include ../spice/package.spice
 .include ../spice/cal_sar_logic.spice
 
-.param ramp_start=10n ramp_stop=210n iref_value=100u
+.param ramp_start=10n ramp_stop=210n iref_value=100u clock_start=300n
 
 * board supply: bench source, trace and decoupling
 vsupply supply_src 0 pwl(0 0 {ramp_start} 0 {ramp_stop} {vdd})
@@ -20,9 +20,9 @@ iref vdd_pcb iref_b pwl(0 0 {ramp_start} 0 {ramp_stop} {iref_value})
 riref iref_b 0 1meg
 
 * clock (LAUNCH) and reference edge 1.25 ns later, 50 ohm drivers with 50 ps edges
-vclock clock_src 0 pulse(0 {vdd} 300n 50p 50p 49.95n 100n)
+vclock clock_src 0 pulse(0 {vdd} {clock_start} 50p 50p 49.95n 100n)
 rclock clock_src launch_b 50
-vreference reference_src 0 pulse(0 {vdd} 301.25n 50p 50p 49.95n 100n)
+vreference reference_src 0 pulse(0 {vdd} {clock_start+1.25n} 50p 50p 49.95n 100n)
 rreference reference_src ref_b 50
 
 * reset follows the supply ramp
@@ -62,7 +62,20 @@ xlogic launch rstn early override_en override4 override3 override2 override1 ove
 .control
 * XSPICE would cut trtol to 1, which stalls the steps at the package's coupled windings
 set xtrtol=7
+
+* Until PULSE_EN rises the run goes at reltol 1e-3, and from there at the project's reltol. Each LAUNCH
+* and reset edge rings the die against the drain bond wires at 5.7 GHz (the drain pads swing 0.3 mV rms,
+* Q near 300, only the wire resistance damps it), and at reltol 1e-4 the steps follow that ring for
+* 9 ns: 1266 steps in the 4 ns after the first LAUNCH against 441 at 1e-3 (pulser deck at tt, 0 to
+* 312 ns, scratch runs). Before PULSE_EN only the search acts, and it reads TAP10 against REFD, which
+* move tens of ps apart at one trim step.
+set project_reltol = $reltol
+option reltol=1e-3
+stop when pulse_en > 0.6
 run
+delete all
+option reltol=$project_reltol
+resume
 
 * figures' waveforms
 let ant = v(ant)

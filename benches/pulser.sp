@@ -10,7 +10,7 @@ roverride1 override1 vssd 10k
 roverride0 override0 vssd 10k
 
 * two pulses after CAL_DONE, which rises on the 21st falling clock edge after reset
-.tran 1p 2525n 0 200p
+.tran 1p 2525n 0 1n
 
 .control
 set wr_singlescale

@@ -1,9 +1,9 @@
 * untrimmed: the generator held at the typical calibrated code by the override pin
 .include generator.spi
 
-* code that calibration picks at tt, applied after the bias has settled
-.param override_code=11 override_at=1550n
-vovr_en override_en_src 0 pwl(0 0 {override_at} 0 {override_at+1n} {vdd})
+* code that calibration picks at tt, held from reset; the clock starts once the bias has settled
+.param override_code=16 clock_start=1400n
+vovr_en override_en_src 0 {vdd}
 rovr_en override_en_src override_en 1k
 vovr4 override4_src 0 {vdd*floor(override_code/16)}
 vovr3 override3_src 0 {vdd*(floor(override_code/8)-2*floor(override_code/16))}
@@ -16,8 +16,8 @@ rovr2 override2_src override2 1k
 rovr1 override1_src override1 1k
 rovr0 override0_src override0 1k
 
-* two pulses after PULSE_EN, which the override raises
-.tran 1p 1725n 0 200p
+* two pulses after the clock starts; PULSE_EN, raised by the override, stands in for CAL_DONE
+.tran 1p 1625n 0 1n
 
 .control
 set wr_singlescale

@@ -74,41 +74,41 @@ xdummy8 VSSP VBN VCAS VSSP VSSP pa_unit
 xdummy9 VSSP VBN VCAS VSSP VSSP pa_unit
 xdummy10 VSSP VBN VCAS VSSP VSSP pa_unit
 * gate-load dummies: every pulse line drives exactly nine switch gates, so every group sees the same edge.
-* Their drains sit on VSSP, so they carry no current.
-xload_p1_1 P1 VBN VCAS VSSP VSSP pa_unit
-xload_p1_2 P1 VBN VCAS VSSP VSSP pa_unit
-xload_p1_3 P1 VBN VCAS VSSP VSSP pa_unit
-xload_p1_4 P1 VBN VCAS VSSP VSSP pa_unit
-xload_p1_5 P1 VBN VCAS VSSP VSSP pa_unit
-xload_p1_6 P1 VBN VCAS VSSP VSSP pa_unit
-xload_p1_7 P1 VBN VCAS VSSP VSSP pa_unit
-xload_p1_8 P1 VBN VCAS VSSP VSSP pa_unit
-xload_p2_1 P2 VBN VCAS VSSP VSSP pa_unit
-xload_p2_2 P2 VBN VCAS VSSP VSSP pa_unit
-xload_p2_3 P2 VBN VCAS VSSP VSSP pa_unit
-xload_p2_4 P2 VBN VCAS VSSP VSSP pa_unit
-xload_p2_5 P2 VBN VCAS VSSP VSSP pa_unit
-xload_p2_6 P2 VBN VCAS VSSP VSSP pa_unit
-xload_p3_1 P3 VBN VCAS VSSP VSSP pa_unit
-xload_p3_2 P3 VBN VCAS VSSP VSSP pa_unit
-xload_p3_3 P3 VBN VCAS VSSP VSSP pa_unit
-xload_p4_1 P4 VBN VCAS VSSP VSSP pa_unit
-xload_p7_1 P7 VBN VCAS VSSP VSSP pa_unit
-xload_p8_1 P8 VBN VCAS VSSP VSSP pa_unit
-xload_p8_2 P8 VBN VCAS VSSP VSSP pa_unit
-xload_p8_3 P8 VBN VCAS VSSP VSSP pa_unit
-xload_p9_1 P9 VBN VCAS VSSP VSSP pa_unit
-xload_p9_2 P9 VBN VCAS VSSP VSSP pa_unit
-xload_p9_3 P9 VBN VCAS VSSP VSSP pa_unit
-xload_p9_4 P9 VBN VCAS VSSP VSSP pa_unit
-xload_p9_5 P9 VBN VCAS VSSP VSSP pa_unit
-xload_p9_6 P9 VBN VCAS VSSP VSSP pa_unit
-xload_p10_1 P10 VBN VCAS VSSP VSSP pa_unit
-xload_p10_2 P10 VBN VCAS VSSP VSSP pa_unit
-xload_p10_3 P10 VBN VCAS VSSP VSSP pa_unit
-xload_p10_4 P10 VBN VCAS VSSP VSSP pa_unit
-xload_p10_5 P10 VBN VCAS VSSP VSSP pa_unit
-xload_p10_6 P10 VBN VCAS VSSP VSSP pa_unit
-xload_p10_7 P10 VBN VCAS VSSP VSSP pa_unit
-xload_p10_8 P10 VBN VCAS VSSP VSSP pa_unit
+* Each is the unit's switch device alone, source and drain on VSSP, so it carries no current.
+xload_p1_1 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p1_2 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p1_3 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p1_4 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p1_5 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p1_6 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p1_7 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p1_8 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p2_1 VSSP P2 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p2_2 VSSP P2 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p2_3 VSSP P2 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p2_4 VSSP P2 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p2_5 VSSP P2 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p2_6 VSSP P2 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p3_1 VSSP P3 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p3_2 VSSP P3 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p3_3 VSSP P3 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p4_1 VSSP P4 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p7_1 VSSP P7 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p8_1 VSSP P8 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p8_2 VSSP P8 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p8_3 VSSP P8 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p9_1 VSSP P9 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p9_2 VSSP P9 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p9_3 VSSP P9 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p9_4 VSSP P9 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p9_5 VSSP P9 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p9_6 VSSP P9 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p10_1 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p10_2 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p10_3 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p10_4 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p10_5 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p10_6 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p10_7 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p10_8 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
 .ends pa_array

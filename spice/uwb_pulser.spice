@@ -48,6 +48,10 @@ xcdl VDDL VSSL cap_cmim w=50e-6 l=50e-6 m=14
 xcdd VDDD VSSD cap_cmim w=50e-6 l=50e-6 m=80
 
 * ground ties: the PA gates return their drive charge to VSSP, and the tap gates read the line against VSSL
-xcgp VSSD VSSP cap_cmim w=50e-6 l=50e-6 m=54
-xcgl VSSL VSSD cap_cmim w=50e-6 l=50e-6 m=27
+* The 1 ohm rppd in each tie damps the ring of the die against the bond wires, which would otherwise last
+* from one clock edge to the next.
+xcgp VSSD gtie_p cap_cmim w=50e-6 l=50e-6 m=54
+xrgp gtie_p VSSP VSSP rppd w=130e-6 l=0.5e-6 m=1 b=0
+xcgl VSSL gtie_l cap_cmim w=50e-6 l=50e-6 m=27
+xrgl gtie_l VSSD VSSD rppd w=130e-6 l=0.5e-6 m=1 b=0
 .ends uwb_pulser

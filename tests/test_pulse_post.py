@@ -15,6 +15,7 @@ from uwb_measure.spectrum import density_dbm_mhz, frequency_grid
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "pulse_post.py"
+COMPLIANCE_V = float(re.search(r"(?m)^COMPLIANCE_V = (\S+)", SCRIPT.read_text())[1])
 SEGMENT_S = 125e-12
 QUARTER_V = 0.23 / 4
 THREE_COPY = [1, -3, 6, -8, 9, -9, 8, -6, 3, -1]
@@ -74,7 +75,7 @@ def test_worst_of_two_pulses(tmp_path, name):
 
     # Check power, headroom and stress
     assert figures["average_power_mw"] == pytest.approx(0.75, abs=1e-3)
-    assert figures["drain_headroom_v"] == pytest.approx(0.55 - 0.40, abs=1e-6)
+    assert figures["drain_headroom_v"] == pytest.approx(0.55 - COMPLIANCE_V, abs=1e-6)
     assert figures["device_vmax_v"] == pytest.approx(1.35, abs=1e-6)
     assert len(figures) == 8
 

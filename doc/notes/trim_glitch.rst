@@ -15,7 +15,7 @@ read negative delays.
 Fix
 ---
 
-The sweep applies each new code 3.5 ns after a launch, while every tap is low and the plates sit near ground.
+The sweep applies each new code 4.5 ns after a launch, while every tap is low and the plates sit near ground.
 In operation the code changes only during the search, on the falling clock edge, while PULSE_EN is low. A false
 edge then runs through the line within a few nanoseconds, emits nothing, and has died out long before the next
 launch. The detector samples only on the reference edge, so it does not see it either.

@@ -1,0 +1,79 @@
+# thalobe_uwb_pulser
+
+thalobe_uwb_pulser is an impulse-radio UWB pulse generator IP in IHP SG13G2 for a wearable biosignal patch chip.
+It emits one shaped pulse in the 3.1 to 4.8 GHz band for each rising edge of LAUNCH, at a 10 MHz pulse rate, and
+keeps the side band from 0.96 to 1.61 GHz 35 dB below its peak by pulse injection: three overlapping copies of a
+2-cycle main pulse summed with an opposite 1-cycle injecting pulse at a quarter of its amplitude. A ten-stage
+current-starved delay line, trimmed at start-up by a successive-approximation search, times the ten segments of
+125 ps, and three push-pull PAs of cascoded current-source units weight them 1, 3, 6, 8, 9, 9, 8, 6, 3 and 1.
+
+```
+                 TRIM[4:0] (cal_sar, or the override pin)
+                      |
+LAUNCH --buf--> delay_line (10 x delay_cell + tap_gate) --P1..P10--> pa_array (54 units) --OUTP/OUTN--> package --> 50 ohm
+                      | tap 10 --buf                                    ^ VBN, VCAS
+                      v                                                 |
+REF --replica bufs--> phase_detector --EARLY--> cal_sar    bias <-- IREF (also starves the delay cells)
+                                                  | PULSE_EN to the tap gates, CAL_EN to the detector
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and Icarus co-simulation (d_cosim, ivlng),
+xschem, Icarus Verilog 13, Python 3.11 with numpy and pytest, and `signoff`, the sign-off command of this
+workplace, which the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failed check stands on the list of open items, `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make sim` | Runs the whole circuit at typical (bench pulser) and prints its figures |
+| `make test` | CI's test command: `signoff run` on each configuration in `signoff/`, the Python tests, and the open items |
+| `make bench BENCH=calibration CORNER=ss_hot` | Runs one bench at one corner |
+| `make mismatch` | Runs the line and ratio benches with 30 mismatch samples at tt |
+| `make budget` | Regenerates the error budget document |
+
+`.ci/run` installs what CI uses, builds everything from source and calls `make test`.
+
+## Blocks
+
+| Block | Kind | File | Ports |
+|---|---|---|---|
+| delay_cell | xschem leaf | `xschem/delay_cell.sch` | IN OUT T0..T4 VSTP VSTN VDDL VSSL |
+| tap_gate | xschem leaf | `xschem/tap_gate.sch` | A B EN P VDDD VSSD |
+| pa_unit | xschem leaf | `xschem/pa_unit.sch` | G VBN VCAS D VSSP |
+| bias | xschem leaf | `xschem/bias.sch` | IREF VBN VCAS VSTP VSTN VDDL VSSL VSSP |
+| phase_detector | xschem leaf | `xschem/phase_detector.sch` | D CLK CAL_EN EARLY VDDL VSSL |
+| delay_line | SPICE | `spice/delay_line.spice` | LAUNCH PULSE_EN T0..T4 VSTP VSTN P1..P10 TAP10 VDDL VSSL VDDD VSSD |
+| pa_array | SPICE | `spice/pa_array.spice` | P1..P10 VBN VCAS OUTP1 OUTN1 OUTP2 OUTN2 OUTP3 OUTN3 VSSP |
+| uwb_pulser | SPICE | `spice/uwb_pulser.spice` | LAUNCH REF IREF T0..T4 PULSE_EN CAL_EN EARLY OUTP OUTN VDDL VSSL VDDD VSSD VSSP |
+| cal_sar | SystemVerilog | `rtl/cal_sar.sv` | clk rst_n early override_en override_code[4:0] trim[4:0] pulse_en cal_en cal_done |
+| cal_sar_logic | SPICE, d_cosim | `spice/cal_sar_logic.spice` | cal_sar through kit buffers and bridges |
+| package | SPICE model | `spice/package.spice` | die pads, ANT, VDD, VSS and the board side of the signal pads |
+
+The leaf netlists are made by `make netlists` into `build/xschem/`. IREF is 100 uA from a bench reference. The
+balun ratio (secondary over half-primary turns) is 1.5, and the reasons for it, the bond wires and the gate edge
+rate are in the package model.
+
+## Benches
+
+| Bench | Kind | Figures |
+|---|---|---|
+| pulser | deck, `benches/pulse_post.py` | rejection_dbc, peak_density_dbm_mhz, centre_ghz, bandwidth_ghz, mask_margin_db, average_power_mw, drain_headroom_v, device_vmax_v |
+| untrimmed | deck, the same post script | the same figures at code 16, held by the override pin |
+| calibration | command, `benches/calibration.py` | code_error, cycles, best_code, chosen_code, ten_stage_delay_ns, trim_step_pct, trim_step_min_pct |
+| ratio | deck, 30 mismatch samples | ratio_error_pct and each PA's error |
+| line_mismatch | deck, 30 mismatch samples | line_rejection_dbc, pulse width and spacing sigma |
+
+The pulser deck starts from a supply ramp fed through the package's supply and ground bond wires, releases reset
+as the ramp ends, lets cal_sar search in d_cosim, and ends two pulses after CAL_DONE. The spectrum code is the
+package `uwb_measure`, with its tests in `tests/`.
+
+## Documents
+
+- `doc/design_review.rst`: the review table of the plan, with the test or run for each finding.
+- `doc/error_budget.rst`: rejection split among amplitude ratio, edge asymmetry and tap delay.
+- `doc/notes/`: a short note for each design failure met, with its cause and fix.
