@@ -64,9 +64,13 @@ def measure(folder, vdd):
         return results
     print(f"CAL_DONE rises at {done[0] * 1e9:.3f} ns")
     launches = crossings(time, data["clk"], vdd / 2)
-    launches = launches[launches > done[0]][:2]
+    after = launches[launches > done[0]]
+    launches = after[:2]
     if launches.size < 2:
         raise RunError(f"{launches.size} of the two launches needed after CAL_DONE are in the run")
+    if after.size > 2:
+        raise RunError(f"a third launch at {after[2] * 1e9:.3f} ns falls in the second pulse's window, "
+                       "so the run must end before it")
     if time[-1] < launches[1] + DECAY_S:
         raise RunError(f"the run ends {(time[-1] - launches[1]) * 1e9:.2f} ns after the second launch, "
                        f"before the pulse has decayed ({DECAY_S * 1e9:.0f} ns are needed)")

@@ -1,14 +1,15 @@
 Ratio bench of the PA array
 .include ../spice/pa_array.spice
 
-* Supplies
-vsupply supply 0 {vdd}
+* Supplies, ramped from 0 V in 100 ns: with the supply and IREF on at time 0 the operating point can land
+* with the mirror off and IREF near 100 V, and the run stops at its first step
+vsupply supply 0 pwl(0 0 100n {vdd})
 rsupply supply vddl 0.5
 rground_l vssl 0 0.1
 rground_p vssp 0 0.05
 
 * Reference current, a bench source with 1 Mohm and 2 pF across it
-iref supply iref_pin 100u
+iref supply iref_pin pwl(0 0 100n 100u)
 rsource supply iref_pin 1meg
 csource supply iref_pin 2p
 

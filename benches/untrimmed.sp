@@ -2,7 +2,7 @@
 .include generator.spi
 
 * code that calibration picks at tt, held from reset; the clock starts once the bias has settled
-.param override_code=16 clock_start=1400n
+.param override_code=15 clock_start=1400n
 vovr_en override_en_src 0 {vdd}
 rovr_en override_en_src override_en 1k
 vovr4 override4_src 0 {vdd*floor(override_code/16)}
@@ -17,7 +17,7 @@ rovr1 override1_src override1 1k
 rovr0 override0_src override0 1k
 
 * two pulses after the clock starts; PULSE_EN, raised by the override, stands in for CAL_DONE
-.tran 1p 1625n 0 1n
+.tran 1p 1525n 0 1n
 
 .control
 set wr_singlescale

@@ -59,9 +59,9 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
    * - R7
      - The rejection allocations, taken with mismatch, reached -36 dBc at 99%, with no line for the tap gates.
      - High
-     - One Monte Carlo budget with all terms (the error budget document). A mismatch bench of the line and
-       tap gates at the calibrated code is listed as not built yet.
-     - The error budget document; the line mismatch bench is pending.
+     - One Monte Carlo budget with all terms (the error budget document), and a mismatch bench of the line and
+       tap gates at the calibrated code (case S1).
+     - The error budget document; bench line_mismatch (its row is unmet and listed, see S1).
    * - R8
      - The model's current waveform lacked the package, and a signed delta would pass a 6 dB error.
      - Medium
@@ -86,15 +86,20 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
    * - R12
      - Two long whole-circuit runs at four corners far exceeded the CI time.
      - Medium
-     - Whole-circuit runs end two pulses after CAL_DONE; the code sweep uses the generator without package.
-     - CI time in the CI log.
+     - Whole-circuit runs end two pulses after CAL_DONE and run the search at reltol 1e-3 (the emitted pulses
+       at the project's 1e-4); the code sweep uses the generator without package and without the PA array.
+       A CI run of the previous commit timed out on pulser, untrimmed and calibration (30 minutes each) before
+       these changes.
+     - The CI log: the time of each run and of the whole.
    * - S1
      - No bench sees mismatch of the delay line and tap gates, so a line with 2% stage sigma could pass every
        row while missing -35 dBc.
      - High
-     - A fixed-seed mismatch bench of the line and tap gates at the calibrated code, holding the resulting
-       rejection to -35 dBc, is to be added.
-     - Not built yet; listed in ``signoff/pending``.
+     - Bench line_mismatch: the line, its tap gates and their PA gate loads at the calibrated code, with fixed
+       seeds, and the rejection of ideal segment currents at the measured edges. Project row line_rejection
+       holds it to -35 dBc in each of 30 samples.
+     - Bench line_mismatch, 30 samples at tt. The row is unmet (27 of 30 samples miss, the tap gates
+       dominate) and stands in ``signoff/pending``; the attempts are in the note on line mismatch.
    * - S2
      - The search could start before the bias that starves the line has settled, and end five codes short.
      - High

@@ -129,6 +129,23 @@ def test_short_run_fails(tmp_path, stop, message):
     assert not figures
 
 
+def test_third_launch_fails(tmp_path):
+    def third(data):
+        # LAUNCH falls after the second launch and rises again before the run ends
+        time = data["time"]
+        low = (time > 255e-9) & (time < time[-1] - 10e-9)
+        high = time >= time[-1] - 10e-9
+        assert low.any() and high.any()
+        data["clk"][low] = 0.0
+        data["clk"][high] = 1.2
+        return data
+
+    done, figures = run(rewrite(tmp_path, "pulser_nominal_first.txt", third))
+    assert done.returncode != 0
+    assert "a third launch" in done.stderr
+    assert not figures
+
+
 def test_ringing_at_the_end_fails(tmp_path):
     def ring(data):
         tail = data["time"] > data["time"][-1] - 0.5e-9

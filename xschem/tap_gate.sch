@@ -6,23 +6,23 @@ S {}
 E {}
 T {tap_gate} -140 -520 0 0 0.5 0.5 {}
 T {input inverters, identical on A and B so that both taps are read at one threshold} -40 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MAP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MAP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -380 0 0 {name=l1 lab=A}
 C {lab_pin.sym} 20 -410 0 0 {name=l2 lab=VDDD}
 C {lab_pin.sym} 20 -380 0 0 {name=l3 lab=VDDD}
 C {lab_pin.sym} 20 -350 0 0 {name=l4 lab=a1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MAN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MAN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 20 -330 0 0 {name=l6 lab=a1}
 C {lab_pin.sym} 20 -300 0 0 {name=l7 lab=VSSD}
 C {lab_pin.sym} 20 -270 0 0 {name=l8 lab=VSSD}
-T {1.5/3 um: 9 fF on each tap, sharp edge out of a slow ramp} 60 -395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MBP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3/6 um: fast enough into the NAND for a full P pulse at ss, 18 fF on each tap} 60 -395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MBP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=B}
 C {lab_pin.sym} 20 -230 0 0 {name=l10 lab=VDDD}
 C {lab_pin.sym} 20 -200 0 0 {name=l11 lab=VDDD}
 C {lab_pin.sym} 20 -170 0 0 {name=l12 lab=b1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MBN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MBN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -120 0 0 {name=l13 lab=B}
 C {lab_pin.sym} 20 -150 0 0 {name=l14 lab=b1}
 C {lab_pin.sym} 20 -120 0 0 {name=l15 lab=VSSD}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 380 -80 0 0 {name=l29 lab=b1}
 C {lab_pin.sym} 420 -110 0 0 {name=l30 lab=bd}
 C {lab_pin.sym} 420 -80 0 0 {name=l31 lab=VSSD}
 C {lab_pin.sym} 420 -50 0 0 {name=l32 lab=VSSD}
-T {dummy inverter on b1: 0.5/1 um slows the B path by the A path's extra stage (pulse width equals the tap spacing at tt)} 460 -175 0 0 0.2 0.2 {}
+T {dummy inverter on b1: 0.5/1 um, the load of the A path's extra stage} 460 -175 0 0 0.2 0.2 {}
 T {NAND of a2, b1 and EN} 760 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -380 0 0 {name=MXPA l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -380 0 0 {name=l33 lab=a2}
@@ -69,23 +69,23 @@ C {lab_pin.sym} 1220 -410 0 0 {name=l42 lab=VDDD}
 C {lab_pin.sym} 1220 -380 0 0 {name=l43 lab=VDDD}
 C {lab_pin.sym} 1220 -350 0 0 {name=l44 lab=x}
 T {6 um pull-ups: x rises fast on the A edge} 860 -440 0 0 0.2 0.2 {}
-T {EN is static, so a small device} 1240 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -260 0 0 {name=MXNB l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {EN pull-up static, so small; its pull-down 24 um to shorten the stack} 1240 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -260 0 0 {name=MXNB l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -260 0 0 {name=l45 lab=b1}
 C {lab_pin.sym} 820 -290 0 0 {name=l46 lab=x}
 C {lab_pin.sym} 820 -260 0 0 {name=l47 lab=VSSD}
 C {lab_pin.sym} 820 -230 0 0 {name=l48 lab=n1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -180 0 0 {name=MXNA l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -180 0 0 {name=MXNA l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -180 0 0 {name=l49 lab=a2}
 C {lab_pin.sym} 820 -210 0 0 {name=l50 lab=n1}
 C {lab_pin.sym} 820 -180 0 0 {name=l51 lab=VSSD}
 C {lab_pin.sym} 820 -150 0 0 {name=l52 lab=n2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MXNE l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MXNE l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -100 0 0 {name=l53 lab=EN}
 C {lab_pin.sym} 820 -130 0 0 {name=l54 lab=n2}
 C {lab_pin.sym} 820 -100 0 0 {name=l55 lab=VSSD}
 C {lab_pin.sym} 820 -70 0 0 {name=l56 lab=VSSD}
-T {b1 on top: the B edge pulls x down through a stack already on} 860 -275 0 0 0.2 0.2 {}
+T {b1 on top: the B edge pulls x down through a stack already on; 12 um so that a 110 ps window still gives a full pulse at ss_hot} 860 -275 0 0 0.2 0.2 {}
 T {pulse driver, fan-out near 4 a stage into 0.9 pF (nine unit switches and the wire)} 360 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 80 0 0 {name=MD1P l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 80 0 0 {name=l57 lab=x}

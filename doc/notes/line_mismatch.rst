@@ -2,7 +2,7 @@ Mismatch of the delay line and tap gates
 ========================================
 
 Bench line_mismatch runs the delay line, its tap gates and the PA gates that load them at the typical calibrated
-code (16), one launch a mismatch sample. It builds the pulse from ideal segment currents at the measured edges of
+code (15), one launch a mismatch sample. It builds the pulse from ideal segment currents at the measured edges of
 P1 to P10, scaled so that the ten stages span 1.25 ns as calibration makes them, and prints the side-band
 rejection of that pulse (line_rejection_dbc). The project's row line_rejection holds it to -35 dBc in each of
 30 samples.
@@ -18,14 +18,14 @@ allows 0.3 ps a pulse edge and 0.3% a stage.
 Scratch runs of three samples (seeds 15, 16 and 17) with the mismatch of one part switched off (mm_ok=0) split
 the error:
 
-=====================================  ================  =================  ==================
+=====================================  ================  ==================  ==================
 Mismatch left on                       Width sigma (ps)  Spacing sigma (ps)  Rejection (dBc)
-=====================================  ================  =================  ==================
+=====================================  ================  ==================  ==================
 Tap gates only                         4.2 to 9.6        3.0 to 5.6          -36.1 to -38.2
 Delay cells only                       1.6 to 2.2        0.9 to 1.7          -37.8 to -43.7
 Tap-gate input and logic stages only   5.0 to 6.1        1.8 to 4.4          -29.1 to -37.6
 Tap-gate drivers only                  2.3 to 2.4        2.1 to 2.7          -33.7 to -40.5
-=====================================  ================  =================  ==================
+=====================================  ================  ==================  ==================
 
 The tap gates dominate. Each tap is read twice, by the input inverter of the gate before it and of the gate
 after it, on a slow starved ramp, and the rising and falling edges of a pulse then pass through different

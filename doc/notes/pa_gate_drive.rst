@@ -19,5 +19,10 @@ Fix
 
 Drive each group with a strength in proportion to its unit count, so that every gate sees the same edge. With a
 source resistance of 100 ohm divided by the unit count and 50 ps linear edges (40 ps from 10% to 90%), the same
-scratch runs read between -43.6 and -45.5 dBc at tt, ss_hot, ss_cold and ff_cold. You should size the tap gate
-drivers the same way and keep the 10-90% edge at G near 40 ps for every group.
+scratch runs read between -43.6 and -45.5 dBc at tt, ss_hot, ss_cold and ff_cold.
+
+In the generator the same end is reached with equal loads rather than graded drivers: every pulse line drives
+nine switch gates, its own units and gate-load dummies in pa_array (the switch device of a unit alone, drain and
+source on VSSP, so it carries no current), and the ten tap gates are one design. The dummies were first whole
+pa_unit instances; as single switch devices they load the line the same and take 72 fewer devices out of every
+whole-circuit run.

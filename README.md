@@ -63,7 +63,7 @@ rate are in the package model.
 | Bench | Kind | Figures |
 |---|---|---|
 | pulser | deck, `benches/pulse_post.py` | rejection_dbc, peak_density_dbm_mhz, centre_ghz, bandwidth_ghz, mask_margin_db, average_power_mw, drain_headroom_v, device_vmax_v |
-| untrimmed | deck, the same post script | the same figures at code 16, held by the override pin |
+| untrimmed | deck, the same post script | the same figures at code 15, the code that the search picks at tt, held by the override pin |
 | calibration | command, `benches/calibration.py` | code_error, cycles, best_code, chosen_code, ten_stage_delay_ns, trim_step_pct, trim_step_min_pct |
 | ratio | deck, 30 mismatch samples | ratio_error_pct and each PA's error |
 | line_mismatch | deck, 30 mismatch samples | line_rejection_dbc, pulse width and spacing sigma |
