@@ -21,7 +21,7 @@ FIRST_LAUNCH_NS = 300
 CLOCK_NS = 100
 LOOP_CYCLES = 24
 IREF_UA = 100
-SWEEP_RELTOL = "3e-4"
+SWEEP_RELTOL = "1e-3"
 LOOP_RELTOL = "1e-3"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open input file|"
                     r"mismatched XSPICE|no such vector|is not available|failed!?$", re.M)
@@ -83,8 +83,9 @@ def sweep_deck(header, netlist, vdd):
     false edge down the line, so each new code is applied 4.5 ns after a launch, while every tap is low. The line
     takes up to 30 ns to recover after LAUNCH falls at ss_hot, so LAUNCH is high for 5 ns of each 40 ns.
 
-    The sweep runs at reltol 3e-4. Against 1e-4 it reads the ten-stage delay 0.6 to 1.0 ps longer and the step
-    between codes within 0.05 ps, in 0.75 of the time (tt, codes 0 and 1, scratch runs of this deck).
+    The sweep runs at reltol 1e-3, as the search does. Against 1e-4 it reads the ten-stage delay 2.6 to 3.6 ps
+    longer and the step between codes within 0.1 ps, in half the time (tt, codes 0 and 1, scratch runs of this
+    deck).
     """
     period = SWEEP_PERIOD_NS
     lines = [f"* trim sweep at {vdd} V", common(header, netlist, vdd, array=False), f".option reltol={SWEEP_RELTOL}"]

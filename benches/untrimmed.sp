@@ -2,7 +2,7 @@
 .include generator.spi
 
 * code that calibration picks at tt, held from reset; the clock starts once the bias has settled
-.param override_code=15 clock_start=1400n
+.param override_code=18 clock_start=1400n
 vovr_en override_en_src 0 {vdd}
 rovr_en override_en_src override_en 1k
 vovr4 override4_src 0 {vdd*floor(override_code/16)}

@@ -54,11 +54,11 @@ C {lab_pin.sym} 580 -120 0 0 {name=l29 lab=VSTN}
 C {lab_pin.sym} 620 -150 0 0 {name=l30 lab=sn2}
 C {lab_pin.sym} 620 -120 0 0 {name=l31 lab=VSSL}
 C {lab_pin.sym} 620 -90 0 0 {name=l32 lab=VSSL}
-T {36x the VSTN reference: sets the launch-edge delay, 3 ps a code at tt} 660 -135 0 0 0.2 0.2 {}
+T {36x the VSTN reference: sets the launch-edge delay, near 2.8 ps a code at tt} 660 -135 0 0 0.2 0.2 {}
 T {trim bank, binary, to VSSL} -40 40 0 0 0.3 0.3 {}
-T {unit 2.2 um x 2.2 um (7.6 fF): a step near 2.6% at tt, and 31 units still span the corner spread} -40 70 0 0 0.2 0.2 {}
+T {unit 2.0 um x 2.0 um: a step under 3.3% at ss_hot, and 31 units still reach ff_cold} -40 70 0 0 0.2 0.2 {}
 T {switches 0.75 um a unit keep the bank RC under 10 ps} -40 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=C0 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=C0 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 150 0 0 {name=l33 lab=OUT}
 C {lab_pin.sym} 0 210 0 0 {name=l34 lab=b0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MT0 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -66,7 +66,7 @@ C {lab_pin.sym} -20 280 0 0 {name=l35 lab=T0}
 C {lab_pin.sym} 20 250 0 0 {name=l36 lab=b0}
 C {lab_pin.sym} 20 280 0 0 {name=l37 lab=VSSL}
 C {lab_pin.sym} 20 310 0 0 {name=l38 lab=VSSL}
-C {sg13g2_pr/cap_cmim.sym} 200 180 0 0 {name=C1 model=cap_cmim w=2.2e-6 l=2.2e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 180 0 0 {name=C1 model=cap_cmim w=2.0e-6 l=2.0e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 200 150 0 0 {name=l39 lab=OUT}
 C {lab_pin.sym} 200 210 0 0 {name=l40 lab=b1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 280 0 0 {name=MT1 l=0.13u w=0.75u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 180 280 0 0 {name=l41 lab=T1}
 C {lab_pin.sym} 220 250 0 0 {name=l42 lab=b1}
 C {lab_pin.sym} 220 280 0 0 {name=l43 lab=VSSL}
 C {lab_pin.sym} 220 310 0 0 {name=l44 lab=VSSL}
-C {sg13g2_pr/cap_cmim.sym} 400 180 0 0 {name=C2 model=cap_cmim w=2.2e-6 l=2.2e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 180 0 0 {name=C2 model=cap_cmim w=2.0e-6 l=2.0e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 400 150 0 0 {name=l45 lab=OUT}
 C {lab_pin.sym} 400 210 0 0 {name=l46 lab=b2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=MT2 l=0.13u w=0.75u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 380 280 0 0 {name=l47 lab=T2}
 C {lab_pin.sym} 420 250 0 0 {name=l48 lab=b2}
 C {lab_pin.sym} 420 280 0 0 {name=l49 lab=VSSL}
 C {lab_pin.sym} 420 310 0 0 {name=l50 lab=VSSL}
-C {sg13g2_pr/cap_cmim.sym} 600 180 0 0 {name=C3 model=cap_cmim w=2.2e-6 l=2.2e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 180 0 0 {name=C3 model=cap_cmim w=2.0e-6 l=2.0e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 600 150 0 0 {name=l51 lab=OUT}
 C {lab_pin.sym} 600 210 0 0 {name=l52 lab=b3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=MT3 l=0.13u w=0.75u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 580 280 0 0 {name=l53 lab=T3}
 C {lab_pin.sym} 620 250 0 0 {name=l54 lab=b3}
 C {lab_pin.sym} 620 280 0 0 {name=l55 lab=VSSL}
 C {lab_pin.sym} 620 310 0 0 {name=l56 lab=VSSL}
-C {sg13g2_pr/cap_cmim.sym} 800 180 0 0 {name=C4 model=cap_cmim w=2.2e-6 l=2.2e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 180 0 0 {name=C4 model=cap_cmim w=2.0e-6 l=2.0e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 800 150 0 0 {name=l57 lab=OUT}
 C {lab_pin.sym} 800 210 0 0 {name=l58 lab=b4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=MT4 l=0.13u w=0.75u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}

@@ -2,7 +2,7 @@ Mismatch of the delay line and tap gates
 ========================================
 
 Bench line_mismatch runs the delay line, its tap gates and the PA gates that load them at the typical calibrated
-code (15), one launch a mismatch sample. It builds the pulse from ideal segment currents at the measured edges of
+code (18), one launch a mismatch sample. It builds the pulse from ideal segment currents at the measured edges of
 P1 to P10, scaled so that the ten stages span 1.25 ns as calibration makes them, and prints the side-band
 rejection of that pulse (line_rejection_dbc). The project's row line_rejection holds it to -35 dBc in each of
 30 samples.
@@ -10,9 +10,9 @@ rejection of that pulse (line_rejection_dbc). The project's row line_rejection h
 Failure
 -------
 
-With the line and tap gates of this first cut, 27 of 30 samples miss the row. The run
-``signoff sim signoff/uwb_pulser.toml line_mismatch --corner tt --samples 30`` read -37.0 to -25.8 dBc, with a
-pulse-width sigma of 3.7 to 8.8 ps within a sample and a pulse-spacing sigma of 2.0 to 6.7 ps. The budget
+With the line and tap gates of the first cut, 28 of 30 samples miss the row. The run
+``signoff sim signoff/uwb_pulser.toml line_mismatch --corner tt --samples 30`` read -37.0 to -25.7 dBc, with a
+pulse-width sigma of 3.7 to 8.8 ps within a sample and a pulse-spacing sigma of 2.1 to 6.9 ps. The budget
 allows 0.3 ps a pulse edge and 0.3% a stage.
 
 Scratch runs of three samples (seeds 15, 16 and 17) with the mismatch of one part switched off (mm_ok=0) split
@@ -36,7 +36,11 @@ Attempts
 
 1. Input inverters of the tap gate at 3/6 um and L = 0.26 um (four times the area, half the length error). The
    same three seeds read -31.8, -33.5 and -40.9 dBc (width sigma 2.1 to 4.0 ps), against -25.8 to -37 dBc
-   before, with -45.9 dBc without mismatch. Not enough, and not yet taken into the design.
+   before, with -45.9 dBc without mismatch. Not enough, and not taken into the design.
+2. The tap gate of the note on the tap gate window (input inverters 3/6 um at L = 0.13 um, NAND devices of
+   12 and 24 um), which the ss corners needed, with trim units of 2.0 um and code 18. The same 30-sample run
+   read -42.1 to -27.0 dBc, with 24 of 30 samples missing, a pulse-width sigma of 2.4 to 7.3 ps and a
+   pulse-spacing sigma of 1.5 to 5.5 ps.
 
 The row stays unmet and listed. The fix needs a change of structure rather than of sizes: one buffer a tap,
 shared by the two gates that read it, so that a buffer's error moves the boundary between two segments instead

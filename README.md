@@ -19,7 +19,33 @@ REF --replica bufs--> phase_detector --EARLY--> cal_sar    bias <-- IREF (also s
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic netlists of the leaf cells (no layout is drawn yet), run on 2026-12-22 with
+`signoff sim signoff/uwb_pulser.toml BENCH` at the four corners of the specification (tt 1.2 V 27 C, ss_hot
+1.08 V 85 C, ss_cold 1.08 V -20 C, ff_cold 1.32 V -20 C). The mismatch rows come from 30 fixed-seed samples at
+tt (`--samples 30`). A figure in bold misses its limit and stands in `signoff/pending`.
+
+| Row | Bench | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| rejection | pulser | at most -35 dBc | -39.22 | -35.80 | -35.56 | -40.70 |
+| peak_density | pulser | -49 to -43 dBm/MHz | -48.41 | -48.42 | -48.15 | -46.76 |
+| centre_frequency | pulser | 3.8 to 4.2 GHz | 3.823 | **3.742** | **3.799** | 3.829 |
+| bandwidth | pulser | at least 1 GHz | 1.619 | 1.606 | 1.643 | 1.645 |
+| function (mask margin) | pulser | at least 0 dB | 4.50 | 2.77 | 3.45 | 2.76 |
+| average_power | pulser | at most 1.2 mW, tt | 0.784 | 0.619 | 0.603 | 0.965 |
+| drain_headroom (project) | pulser | at least 0 V | 0.148 | 0.090 | 0.052 | 0.168 |
+| device_voltage (project) | pulser | at most 1.32 V | 1.223 | 1.081 | 1.103 | 1.3198 |
+| rejection_stretch | pulser | at most -40 dBc, stretch | -39.22 | | | |
+| centre_untrimmed | untrimmed, code 18 | none, stretch | 3.787 | 2.812 | 2.829 | 4.776 |
+| calibration_error | calibration | at most 1 code | 0 | 0 | 0 | 0 |
+| calibration_cycles | calibration | at most 32 | 21 | 21 | 21 | 21 |
+| trim_step (project) | calibration | at most 3.3% | 2.13% | 3.22% | 3.16% | 1.67% |
+| trim_monotonic (project) | calibration | at least 0% | 1.70% | 1.70% | 1.70% | 1.62% |
+| ratio_error | ratio, 30 samples | within 3%, 3 sigma | -1.01 to +1.15 | | | |
+| line_rejection (project) | line_mismatch, 30 samples | at most -35 dBc, each sample | **-42.1 to -27.0**, 24 of 30 miss | | | |
+
+The search ends on codes 18, 6, 6 and 31 at tt, ss_hot, ss_cold and ff_cold. At ff_cold code 31 gives 1.2455 ns,
+so the bank has no range left at the fast corner (see the note on the trim step). The model, the logic bench, the reset test,
+the flow of cal_sar, the drawn array and the planted faults are not built yet and stand in `signoff/pending`.
 
 ## Using it
 
@@ -63,7 +89,7 @@ rate are in the package model.
 | Bench | Kind | Figures |
 |---|---|---|
 | pulser | deck, `benches/pulse_post.py` | rejection_dbc, peak_density_dbm_mhz, centre_ghz, bandwidth_ghz, mask_margin_db, average_power_mw, drain_headroom_v, device_vmax_v |
-| untrimmed | deck, the same post script | the same figures at code 15, the code that the search picks at tt, held by the override pin |
+| untrimmed | deck, the same post script | the same figures at code 18, the code that the search picks at tt, held by the override pin |
 | calibration | command, `benches/calibration.py` | code_error, cycles, best_code, chosen_code, ten_stage_delay_ns, trim_step_pct, trim_step_min_pct |
 | ratio | deck, 30 mismatch samples | ratio_error_pct and each PA's error |
 | line_mismatch | deck, 30 mismatch samples | line_rejection_dbc, pulse width and spacing sigma |
