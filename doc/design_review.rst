@@ -90,7 +90,8 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
        at the project's 1e-4); the code sweep uses the generator without package and without the PA array.
        A CI run of the previous commit timed out on pulser, untrimmed and calibration (30 minutes each) before
        these changes.
-     - The CI log: the time of each run and of the whole.
+     - The CI log: a clean-clone run of ``.ci/run`` took 20 minutes on 8 cores, 1195 s of it in the spec
+       check.
    * - S1
      - No bench sees mismatch of the delay line and tap gates, so a line with 2% stage sigma could pass every
        row while missing -35 dBc.

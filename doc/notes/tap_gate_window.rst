@@ -45,6 +45,12 @@ Scratch runs of the whole pulser compared three versions at tt, ss_hot and ss_co
      - -39.2 dBc, 3.82 GHz
      - -37.4 dBc, 3.89 GHz
      - -35.6 dBc, 3.79 GHz
+   * - The same with a 2/4 um dummy on b1, 10 ps narrower
+     - -40.6 dBc, 3.87 GHz
+     - -33.1 dBc, drain headroom -17 mV
+     - -31.5 dBc, drain headroom -63 mV
 
-The last is the design. Its rejection holds at every corner, at the cost of 3 dB at tt and a centre frequency
-near the low end of the window at ss_cold. The results table gives the sign-off figures.
+The third is the design. Its rejection holds at every corner, at the cost of 3 dB at tt and a centre frequency
+at the low end of the window at ss. The narrower pulse of the fourth raises the centre but loses the ss corners,
+so the centre frequency at ss stays open. These runs used trim units of 2.2 um; with the 2.0 um units of the
+design the results table gives the sign-off figures.

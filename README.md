@@ -95,7 +95,10 @@ rate are in the package model.
 | line_mismatch | deck, 30 mismatch samples | line_rejection_dbc, pulse width and spacing sigma |
 
 The pulser deck starts from a supply ramp fed through the package's supply and ground bond wires, releases reset
-as the ramp ends, lets cal_sar search in d_cosim, and ends two pulses after CAL_DONE. The spectrum code is the
+as the ramp ends, lets cal_sar search in d_cosim, and ends two pulses after CAL_DONE. The search runs at reltol
+1e-3 and the emitted pulses at the project's 1e-4, which keeps a whole-circuit run near 11 minutes at one thread
+(the note on time steps gives the reason). The calibration bench sweeps the codes without the package and the PA
+array, and searches with the array in place, as its gate capacitance slows the bias. The spectrum code is the
 package `uwb_measure`, with its tests in `tests/`.
 
 ## Documents
