@@ -14,19 +14,25 @@ iref supply iref {iref_value}
 riref supply iref 1meg
 xbias iref vbn vcas vstp vstn vddl 0 0 bias
 
-* trim code and PULSE_EN through kit buffers, as the logic drives them
+* trim code and PULSE_EN through 1 kohm and kit buffers, as the logic drives them
 vtrim4 trim_src4 0 {vdd*floor(code/16)}
 vtrim3 trim_src3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vtrim2 trim_src2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vtrim1 trim_src1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim0 trim_src0 0 {vdd*(code-2*floor(code/2))}
 vpulse_en pulse_en_src 0 {vdd}
-xtrim4 t4 trim_src4 vddd 0 sg13g2_buf_2
-xtrim3 t3 trim_src3 vddd 0 sg13g2_buf_2
-xtrim2 t2 trim_src2 vddd 0 sg13g2_buf_2
-xtrim1 t1 trim_src1 vddd 0 sg13g2_buf_2
-xtrim0 t0 trim_src0 vddd 0 sg13g2_buf_2
-xpulse_en pulse_en pulse_en_src vddd 0 sg13g2_buf_2
+rtrim4 trim_src4 trim_in4 1k
+rtrim3 trim_src3 trim_in3 1k
+rtrim2 trim_src2 trim_in2 1k
+rtrim1 trim_src1 trim_in1 1k
+rtrim0 trim_src0 trim_in0 1k
+rpulse_en pulse_en_src pulse_en_in 1k
+xtrim4 t4 trim_in4 vddd 0 sg13g2_buf_2
+xtrim3 t3 trim_in3 vddd 0 sg13g2_buf_2
+xtrim2 t2 trim_in2 vddd 0 sg13g2_buf_2
+xtrim1 t1 trim_in1 vddd 0 sg13g2_buf_2
+xtrim0 t0 trim_in0 vddd 0 sg13g2_buf_2
+xpulse_en pulse_en pulse_en_in vddd 0 sg13g2_buf_2
 
 * launch edge from a 50 ohm driver
 vlaunch launch_src 0 pulse(0 {vdd} 5n 50p 50p 20n 40n)

@@ -2,14 +2,15 @@
 .include generator.spi
 
 * code that calibration picks at tt, held from reset; the clock starts once the bias has settled
+* The controller that drives the override pins ramps with the board supply.
 .param override_code=18 clock_start=1400n
-vovr_en override_en_src 0 {vdd}
+vovr_en override_en_src 0 pwl(0 0 {ramp_start} 0 {ramp_stop} {vdd})
 rovr_en override_en_src override_en 1k
-vovr4 override4_src 0 {vdd*floor(override_code/16)}
-vovr3 override3_src 0 {vdd*(floor(override_code/8)-2*floor(override_code/16))}
-vovr2 override2_src 0 {vdd*(floor(override_code/4)-2*floor(override_code/8))}
-vovr1 override1_src 0 {vdd*(floor(override_code/2)-2*floor(override_code/4))}
-vovr0 override0_src 0 {vdd*(override_code-2*floor(override_code/2))}
+vovr4 override4_src 0 pwl(0 0 {ramp_start} 0 {ramp_stop} {vdd*floor(override_code/16)})
+vovr3 override3_src 0 pwl(0 0 {ramp_start} 0 {ramp_stop} {vdd*(floor(override_code/8)-2*floor(override_code/16))})
+vovr2 override2_src 0 pwl(0 0 {ramp_start} 0 {ramp_stop} {vdd*(floor(override_code/4)-2*floor(override_code/8))})
+vovr1 override1_src 0 pwl(0 0 {ramp_start} 0 {ramp_stop} {vdd*(floor(override_code/2)-2*floor(override_code/4))})
+vovr0 override0_src 0 pwl(0 0 {ramp_start} 0 {ramp_stop} {vdd*(override_code-2*floor(override_code/2))})
 rovr4 override4_src override4 1k
 rovr3 override3_src override3 1k
 rovr2 override2_src override2 1k

@@ -90,8 +90,8 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
        at the project's 1e-4); the code sweep uses the generator without package and without the PA array.
        A CI run of the previous commit timed out on pulser, untrimmed and calibration (30 minutes each) before
        these changes.
-     - The CI log: a clean-clone run of ``.ci/run`` took 20 minutes on 8 cores, 1195 s of it in the spec
-       check.
+     - The CI log: clean-clone runs of ``.ci/run`` took 20 and 23 minutes on 8 cores, 1195 s and 1345 s of
+       them in the spec check.
    * - S1
      - No bench sees mismatch of the delay line and tap gates, so a line with 2% stage sigma could pass every
        row while missing -35 dBc.
@@ -99,8 +99,9 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
      - Bench line_mismatch: the line, its tap gates and their PA gate loads at the calibrated code, with fixed
        seeds, and the rejection of ideal segment currents at the measured edges. Project row line_rejection
        holds it to -35 dBc in each of 30 samples.
-     - Bench line_mismatch, 30 samples at tt. The row is unmet (27 of 30 samples miss, the tap gates
-       dominate) and stands in ``signoff/pending``; the attempts are in the note on line mismatch.
+     - Bench line_mismatch, 30 samples at tt. The row is unmet (24 of 30 samples miss, -42.1 to -27.0 dBc,
+       the tap gates dominate) and stands in ``signoff/pending``; the attempts are in the note on line
+       mismatch.
    * - S2
      - The search could start before the bias that starves the line has settled, and end five codes short.
      - High

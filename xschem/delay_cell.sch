@@ -48,7 +48,7 @@ C {lab_pin.sym} 580 -200 0 0 {name=l25 lab=MID}
 C {lab_pin.sym} 620 -230 0 0 {name=l26 lab=OUT}
 C {lab_pin.sym} 620 -200 0 0 {name=l27 lab=VSSL}
 C {lab_pin.sym} 620 -170 0 0 {name=l28 lab=sn2}
-T {switch well above the starving current, so the tail sets the delay} 660 -215 0 0 0.2 0.2 {}
+T {switch 16 um; the corner spread of the delay suggests it still shares the delay with the tail at ss} 660 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -120 0 0 {name=M2NS l=0.5u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -120 0 0 {name=l29 lab=VSTN}
 C {lab_pin.sym} 620 -150 0 0 {name=l30 lab=sn2}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 620 -120 0 0 {name=l31 lab=VSSL}
 C {lab_pin.sym} 620 -90 0 0 {name=l32 lab=VSSL}
 T {36x the VSTN reference: sets the launch-edge delay, near 2.8 ps a code at tt} 660 -135 0 0 0.2 0.2 {}
 T {trim bank, binary, to VSSL} -40 40 0 0 0.3 0.3 {}
-T {unit 2.0 um x 2.0 um: a step under 3.3% at ss_hot, and 31 units still reach ff_cold} -40 70 0 0 0.2 0.2 {}
+T {unit 2.0 um x 2.0 um: a step under 3.3% at ss_hot; ff_cold needs all 31 units and still ends 0.4% short} -40 70 0 0 0.2 0.2 {}
 T {switches 0.75 um a unit keep the bank RC under 10 ps} -40 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=C0 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 150 0 0 {name=l33 lab=OUT}

@@ -51,7 +51,7 @@ C {lab_pin.sym} 380 -80 0 0 {name=l29 lab=b1}
 C {lab_pin.sym} 420 -110 0 0 {name=l30 lab=bd}
 C {lab_pin.sym} 420 -80 0 0 {name=l31 lab=VSSD}
 C {lab_pin.sym} 420 -50 0 0 {name=l32 lab=VSSD}
-T {dummy inverter on b1: 0.5/1 um, the load of the A path's extra stage} 460 -175 0 0 0.2 0.2 {}
+T {dummy inverter on b1: 0.5/1 um; a 2/4 um dummy narrows P by 10 ps and loses the ss corners} 460 -175 0 0 0.2 0.2 {}
 T {NAND of a2, b1 and EN} 760 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -380 0 0 {name=MXPA l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -380 0 0 {name=l33 lab=a2}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 780 -100 0 0 {name=l53 lab=EN}
 C {lab_pin.sym} 820 -130 0 0 {name=l54 lab=n2}
 C {lab_pin.sym} 820 -100 0 0 {name=l55 lab=VSSD}
 C {lab_pin.sym} 820 -70 0 0 {name=l56 lab=VSSD}
-T {b1 on top: the B edge pulls x down through a stack already on; 12 um so that a 110 ps window still gives a full pulse at ss_hot} 860 -275 0 0 0.2 0.2 {}
+T {b1 on top: the B edge pulls x down through a stack already on; b1 and a2 devices 12 um so that a 110 ps window still gives a full pulse at ss_hot} 860 -275 0 0 0.2 0.2 {}
 T {pulse driver, fan-out near 4 a stage into 0.9 pF (nine unit switches and the wire)} 360 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 80 0 0 {name=MD1P l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 80 0 0 {name=l57 lab=x}

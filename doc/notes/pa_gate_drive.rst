@@ -24,5 +24,6 @@ scratch runs read between -43.6 and -45.5 dBc at tt, ss_hot, ss_cold and ff_cold
 In the generator the same end is reached with equal loads rather than graded drivers: every pulse line drives
 nine switch gates, its own units and gate-load dummies in pa_array (the switch device of a unit alone, drain and
 source on VSSP, so it carries no current), and the ten tap gates are one design. The dummies were first whole
-pa_unit instances; as single switch devices they load the line the same and take 72 fewer devices out of every
-whole-circuit run.
+pa_unit instances. As the unit's own switch device, with its source and drain on VSSP rather than on the tail
+and mid nodes, a dummy gives nearly the same gate load and takes two devices out of every whole-circuit run,
+72 in all.

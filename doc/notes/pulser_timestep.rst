@@ -20,8 +20,9 @@ Run time
 --------
 
 The CI run of the first full configuration stopped every pulser, untrimmed and calibration run at its 30-minute
-time-out. A pulser run at tt took 25 minutes, 107 000 steps, of which three quarters fell in the search. Each
-LAUNCH and reset edge rings the die against the drain bond wires at 5.7 GHz (the drain pads swing 0.3 mV rms,
+time-out. A pulser run at tt took 25 minutes, 107 000 steps, of which three quarters fell in the search. Even
+with the damped ground ties of the note on ground bounce, each LAUNCH and reset edge rings the die against the
+drain bond wires at 5.7 GHz (the drain pads swing 0.3 mV rms,
 with a Q near 300 that only the wire resistance sets), and at reltol 1e-4 the steps followed that ring for 9 ns
 after every edge. A snubber at the balun's centre tap did not touch it, and a common-mode RC across the drains
 halved it only at a cost in signal.
@@ -30,4 +31,5 @@ The whole-circuit decks therefore run the search at reltol 1e-3 and switch to th
 rises, before the first emitted pulse. The calibration bench's sweep and search run at 1e-3 as well, and its
 sweep leaves out the PA array, whose switch gates sit at 0 V there. At 1e-3 the ten-stage delay reads 2.6 to
 3.6 ps long and the step between codes is within 0.1 ps of its value at 1e-4. A pulser run at tt now takes
-11 minutes alone and about 19 with eight runs sharing the machine.
+11 minutes alone and about 19 with eight runs sharing the machine (signoff sim of the pulser bench, at tt alone
+and at the four corners next to the four untrimmed runs).

@@ -43,7 +43,10 @@ tt (`--samples 30`). A figure in bold misses its limit and stands in `signoff/pe
 | ratio_error | ratio, 30 samples | within 3%, 3 sigma | -1.01 to +1.15 | | | |
 | line_rejection (project) | line_mismatch, 30 samples | at most -35 dBc, each sample | **-42.1 to -27.0**, 24 of 30 miss | | | |
 
-The search ends on codes 18, 6, 6 and 31 at tt, ss_hot, ss_cold and ff_cold. At ff_cold code 31 gives 1.2455 ns,
+The untrimmed run holds code 18 at every corner, far from the ss code of 6, so at ss its pulse sits near
+2.8 GHz and misses the mask; no row holds those figures, and its highest PA device voltage there reads 1.34 V at
+ss_cold (the device_voltage row holds the calibrated pulser run). The search ends on codes 18, 6, 6 and 31 at tt,
+ss_hot, ss_cold and ff_cold. At ff_cold code 31 gives 1.2455 ns,
 so the bank has no range left at the fast corner (see the note on the trim step). The model, the logic bench, the reset test,
 the flow of cal_sar, the drawn array and the planted faults are not built yet and stand in `signoff/pending`.
 
