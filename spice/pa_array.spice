@@ -75,40 +75,40 @@ xdummy9 VSSP VBN VCAS VSSP VSSP pa_unit
 xdummy10 VSSP VBN VCAS VSSP VSSP pa_unit
 * gate-load dummies: every pulse line drives exactly nine switch gates, so every group sees the same edge.
 * Each is the unit's switch device alone, source and drain on VSSP, so it carries no current.
-xload_p1_1 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p1_2 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p1_3 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p1_4 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p1_5 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p1_6 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p1_7 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p1_8 VSSP P1 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p2_1 VSSP P2 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p2_2 VSSP P2 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p2_3 VSSP P2 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p2_4 VSSP P2 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p2_5 VSSP P2 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p2_6 VSSP P2 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p3_1 VSSP P3 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p3_2 VSSP P3 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p3_3 VSSP P3 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p4_1 VSSP P4 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p7_1 VSSP P7 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p8_1 VSSP P8 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p8_2 VSSP P8 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p8_3 VSSP P8 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p9_1 VSSP P9 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p9_2 VSSP P9 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p9_3 VSSP P9 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p9_4 VSSP P9 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p9_5 VSSP P9 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p9_6 VSSP P9 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p10_1 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p10_2 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p10_3 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p10_4 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p10_5 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p10_6 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p10_7 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
-xload_p10_8 VSSP P10 VSSP VSSP sg13_lv_nmos w=96u l=0.13u ng=16 m=1
+xload_p1_1 VSSP P1 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p1_2 VSSP P1 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p1_3 VSSP P1 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p1_4 VSSP P1 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p1_5 VSSP P1 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p1_6 VSSP P1 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p1_7 VSSP P1 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p1_8 VSSP P1 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p2_1 VSSP P2 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p2_2 VSSP P2 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p2_3 VSSP P2 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p2_4 VSSP P2 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p2_5 VSSP P2 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p2_6 VSSP P2 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p3_1 VSSP P3 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p3_2 VSSP P3 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p3_3 VSSP P3 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p4_1 VSSP P4 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p7_1 VSSP P7 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p8_1 VSSP P8 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p8_2 VSSP P8 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p8_3 VSSP P8 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p9_1 VSSP P9 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p9_2 VSSP P9 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p9_3 VSSP P9 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p9_4 VSSP P9 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p9_5 VSSP P9 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p9_6 VSSP P9 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p10_1 VSSP P10 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p10_2 VSSP P10 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p10_3 VSSP P10 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p10_4 VSSP P10 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p10_5 VSSP P10 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p10_6 VSSP P10 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p10_7 VSSP P10 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
+xload_p10_8 VSSP P10 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
 .ends pa_array
