@@ -40,24 +40,24 @@ xlogic launch rstn early override_en override4 override3 override2 override1 ove
 
 .save v(ant) v(cal_done) v(pulse_en) v(clock_src) v(vdd_pcb) i(vmeasure) v(outp) v(outn) v(vssp) v(xdut.vcas) v(xdut.vbn)
 .save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10)
-.save v(xdut.xpa.xpa1_group1_unit1.mid) v(xdut.xpa.xpa1_group1_unit1.tail)
-.save v(xdut.xpa.xpa1_group2_unit1.mid) v(xdut.xpa.xpa1_group2_unit1.tail)
-.save v(xdut.xpa.xpa1_group3_unit1.mid) v(xdut.xpa.xpa1_group3_unit1.tail)
-.save v(xdut.xpa.xpa1_group4_unit1.mid) v(xdut.xpa.xpa1_group4_unit1.tail)
-.save v(xdut.xpa.xpa1_group5_unit1.mid) v(xdut.xpa.xpa1_group5_unit1.tail)
-.save v(xdut.xpa.xpa1_group6_unit1.mid) v(xdut.xpa.xpa1_group6_unit1.tail)
-.save v(xdut.xpa.xpa2_group1_unit1.mid) v(xdut.xpa.xpa2_group1_unit1.tail)
-.save v(xdut.xpa.xpa2_group2_unit1.mid) v(xdut.xpa.xpa2_group2_unit1.tail)
-.save v(xdut.xpa.xpa2_group3_unit1.mid) v(xdut.xpa.xpa2_group3_unit1.tail)
-.save v(xdut.xpa.xpa2_group4_unit1.mid) v(xdut.xpa.xpa2_group4_unit1.tail)
-.save v(xdut.xpa.xpa2_group5_unit1.mid) v(xdut.xpa.xpa2_group5_unit1.tail)
-.save v(xdut.xpa.xpa2_group6_unit1.mid) v(xdut.xpa.xpa2_group6_unit1.tail)
-.save v(xdut.xpa.xpa3_group1_unit1.mid) v(xdut.xpa.xpa3_group1_unit1.tail)
-.save v(xdut.xpa.xpa3_group2_unit1.mid) v(xdut.xpa.xpa3_group2_unit1.tail)
-.save v(xdut.xpa.xpa3_group3_unit1.mid) v(xdut.xpa.xpa3_group3_unit1.tail)
-.save v(xdut.xpa.xpa3_group4_unit1.mid) v(xdut.xpa.xpa3_group4_unit1.tail)
-.save v(xdut.xpa.xpa3_group5_unit1.mid) v(xdut.xpa.xpa3_group5_unit1.tail)
-.save v(xdut.xpa.xpa3_group6_unit1.mid) v(xdut.xpa.xpa3_group6_unit1.tail)
+.save v(xdut.xpa.xpa1_group1_unit1.mid_a) v(xdut.xpa.xpa1_group1_unit1.tail_a)
+.save v(xdut.xpa.xpa1_group2_unit1.mid_a) v(xdut.xpa.xpa1_group2_unit1.tail_a)
+.save v(xdut.xpa.xpa1_group3_unit1.mid_a) v(xdut.xpa.xpa1_group3_unit1.tail_a)
+.save v(xdut.xpa.xpa1_group4_unit1.mid_a) v(xdut.xpa.xpa1_group4_unit1.tail_a)
+.save v(xdut.xpa.xpa1_group5_unit1.mid_a) v(xdut.xpa.xpa1_group5_unit1.tail_a)
+.save v(xdut.xpa.xpa1_group6_unit1.mid_a) v(xdut.xpa.xpa1_group6_unit1.tail_a)
+.save v(xdut.xpa.xpa2_group1_unit1.mid_a) v(xdut.xpa.xpa2_group1_unit1.tail_a)
+.save v(xdut.xpa.xpa2_group2_unit1.mid_a) v(xdut.xpa.xpa2_group2_unit1.tail_a)
+.save v(xdut.xpa.xpa2_group3_unit1.mid_a) v(xdut.xpa.xpa2_group3_unit1.tail_a)
+.save v(xdut.xpa.xpa2_group4_unit1.mid_a) v(xdut.xpa.xpa2_group4_unit1.tail_a)
+.save v(xdut.xpa.xpa2_group5_unit1.mid_a) v(xdut.xpa.xpa2_group5_unit1.tail_a)
+.save v(xdut.xpa.xpa2_group6_unit1.mid_a) v(xdut.xpa.xpa2_group6_unit1.tail_a)
+.save v(xdut.xpa.xpa3_group1_unit1.mid_a) v(xdut.xpa.xpa3_group1_unit1.tail_a)
+.save v(xdut.xpa.xpa3_group2_unit1.mid_a) v(xdut.xpa.xpa3_group2_unit1.tail_a)
+.save v(xdut.xpa.xpa3_group3_unit1.mid_a) v(xdut.xpa.xpa3_group3_unit1.tail_a)
+.save v(xdut.xpa.xpa3_group4_unit1.mid_a) v(xdut.xpa.xpa3_group4_unit1.tail_a)
+.save v(xdut.xpa.xpa3_group5_unit1.mid_a) v(xdut.xpa.xpa3_group5_unit1.tail_a)
+.save v(xdut.xpa.xpa3_group6_unit1.mid_a) v(xdut.xpa.xpa3_group6_unit1.tail_a)
 
 .control
 * XSPICE would cut trtol to 1, which stalls the steps at the package's coupled windings
@@ -95,8 +95,8 @@ foreach pa 1 2 3
       let drain = v(outn)
     end
     let gate = v(xdut.p$line)
-    let mid = v(xdut.xpa.xpa{$pa}_group{$group}_unit1.mid)
-    let tail = v(xdut.xpa.xpa{$pa}_group{$group}_unit1.tail)
+    let mid = v(xdut.xpa.xpa{$pa}_group{$group}_unit1.mid_a)
+    let tail = v(xdut.xpa.xpa{$pa}_group{$group}_unit1.tail_a)
     let cascode = 0.5*(abs(v(xdut.vcas) - mid) + abs(v(xdut.vcas) - drain) + abs(abs(v(xdut.vcas) - mid) - abs(v(xdut.vcas) - drain)))
     let cascode = 0.5*(cascode + abs(drain - mid) + abs(cascode - abs(drain - mid)))
     let switch = 0.5*(abs(gate - tail) + abs(gate - mid) + abs(abs(gate - tail) - abs(gate - mid)))
