@@ -39,6 +39,7 @@ xlogic launch rstn early override_en override4 override3 override2 override1 ove
 + cal_done vddd vssd cal_sar_logic
 
 .save v(ant) v(cal_done) v(pulse_en) v(clock_src) v(vdd_pcb) i(vmeasure) v(outp) v(outn) v(vssp) v(xdut.vcas) v(xdut.vbn)
+.save v(xdut.vddl) v(vssl) v(xdut.vddd) v(vssd)
 .save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10)
 .save v(xdut.xpa.xpa1_group1_unit1.mid_a) v(xdut.xpa.xpa1_group1_unit1.tail_a)
 .save v(xdut.xpa.xpa1_group2_unit1.mid_a) v(xdut.xpa.xpa1_group2_unit1.tail_a)
@@ -82,8 +83,11 @@ let ant = v(ant)
 let clk = v(clock_src)
 let psup = v(vdd_pcb)*i(vmeasure)
 
-* highest |Vgs|, |Vgd| or |Vds| of any PA device; units of a group share their nodes' waveforms
+* highest |Vgs|, |Vgd| or |Vds| of any PA device and highest on-die rail, and what sets it
+* Units of a group share their nodes' waveforms, so the first half stack of the first unit stands for the group.
 let vstress = 0*time
+let worst = 0
+set worst_at = "nothing"
 foreach pa 1 2 3
   foreach group 1 2 3 4 5 6
     let pulse = 2*$pa - 2 + $group
@@ -97,17 +101,41 @@ foreach pa 1 2 3
     let gate = v(xdut.p$line)
     let mid = v(xdut.xpa.xpa{$pa}_group{$group}_unit1.mid_a)
     let tail = v(xdut.xpa.xpa{$pa}_group{$group}_unit1.tail_a)
-    let cascode = 0.5*(abs(v(xdut.vcas) - mid) + abs(v(xdut.vcas) - drain) + abs(abs(v(xdut.vcas) - mid) - abs(v(xdut.vcas) - drain)))
-    let cascode = 0.5*(cascode + abs(drain - mid) + abs(cascode - abs(drain - mid)))
-    let switch = 0.5*(abs(gate - tail) + abs(gate - mid) + abs(abs(gate - tail) - abs(gate - mid)))
-    let switch = 0.5*(switch + abs(mid - tail) + abs(switch - abs(mid - tail)))
-    let source = 0.5*(abs(v(xdut.vbn) - v(vssp)) + abs(v(xdut.vbn) - tail) + abs(abs(v(xdut.vbn) - v(vssp)) - abs(v(xdut.vbn) - tail)))
-    let source = 0.5*(source + abs(tail - v(vssp)) + abs(source - abs(tail - v(vssp))))
-    let unit = 0.5*(cascode + switch + abs(cascode - switch))
-    let unit = 0.5*(unit + source + abs(unit - source))
-    let vstress = 0.5*(vstress + unit + abs(vstress - unit))
+    let cascode_vgs = abs(v(xdut.vcas) - mid)
+    let cascode_vgd = abs(v(xdut.vcas) - drain)
+    let cascode_vds = abs(drain - mid)
+    let switch_vgs = abs(gate - tail)
+    let switch_vgd = abs(gate - mid)
+    let switch_vds = abs(mid - tail)
+    let source_vgs = abs(v(xdut.vbn) - v(vssp))
+    let source_vgd = abs(v(xdut.vbn) - tail)
+    let source_vds = abs(tail - v(vssp))
+    foreach part cascode_vgs cascode_vgd cascode_vds switch_vgs switch_vgd switch_vds source_vgs source_vgd source_vds
+      let stress = $part
+      let peak = vecmax(stress)
+      if peak > worst
+        let worst = peak
+        set worst_at = "xpa{$pa}_group{$group} $part"
+      end
+      let vstress = 0.5*(vstress + stress + abs(vstress - stress))
+    end
   end
 end
+
+* every idle device on a rail sees the rail's own peak
+let rail_vddl = v(xdut.vddl) - v(vssl)
+let rail_vddd = v(xdut.vddd) - v(vssd)
+foreach part rail_vddl rail_vddd
+  let stress = $part
+  let peak = vecmax(stress)
+  echo "device stress: $part peaks at $&peak V"
+  if peak > worst
+    let worst = peak
+    set worst_at = "$part"
+  end
+  let vstress = 0.5*(vstress + stress + abs(vstress - stress))
+end
+echo "device stress: highest is $&worst V, set by $worst_at"
 
 * lowest drain-to-VSSP voltage of a drain whose units conduct, 10 V where none does
 let half = 0.5*v(vdd_pcb)

@@ -1,4 +1,4 @@
-* line_mismatch: pulse edges of the delay line and tap gates at the typical calibrated code
+* line_mismatch: segment edges at the unit currents, delay line to PA array, at the typical calibrated code
 .include ../spice/delay_line.spice
 .include ../spice/pa_array.spice
 
@@ -38,11 +38,9 @@ xpulse_en pulse_en pulse_en_in vddd 0 sg13g2_buf_2
 vlaunch launch_src 0 pulse(0 {vdd} 5n 50p 50p 20n 40n)
 rlaunch launch_src launch 50
 
-* line, tap gates and the PA gates that load them, drains on the supply through the balun's resistance
+* line, tap gates and the PA array with its pulse-line wires
 xline launch pulse_en t0 t1 t2 t3 t4 vstp vstn p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 tap10 vddl 0 vddd 0 delay_line
-xarray p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 vbn vcas outp outn outp outn outp outn 0 pa_array
-rdrain_p outp supply 20
-rdrain_n outn supply 20
+xarray p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 vbn vcas outp1 outn1 outp2 outn2 outp3 outn3 0 pa_array
 cwire1 p1 0 50f
 cwire2 p2 0 50f
 cwire3 p3 0 50f
@@ -55,7 +53,23 @@ cwire9 p9 0 50f
 cwire10 p10 0 50f
 xtap_load tap_load tap10 vddl 0 sg13g2_buf_1
 
-.save v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(xline.q0) v(xline.q10)
+* each drain on the supply through the balun's resistance and its own current probe
+rdrain_p1 supply drain_p1 20
+rdrain_n1 supply drain_n1 20
+rdrain_p2 supply drain_p2 20
+rdrain_n2 supply drain_n2 20
+rdrain_p3 supply drain_p3 20
+rdrain_n3 supply drain_n3 20
+vprobe_p1 drain_p1 outp1 0
+vprobe_n1 drain_n1 outn1 0
+vprobe_p2 drain_p2 outp2 0
+vprobe_n2 drain_n2 outn2 0
+vprobe_p3 drain_p3 outp3 0
+vprobe_n3 drain_n3 outn3 0
+
+.save v(xline.q0) v(xline.q1) v(xline.q2) v(xline.q3) v(xline.q4) v(xline.q5) v(xline.q6) v(xline.q7) v(xline.q8)
+.save v(xline.q9) v(xline.q10) v(launch)
+.save i(vprobe_p1) i(vprobe_n1) i(vprobe_p2) i(vprobe_n2) i(vprobe_p3) i(vprobe_n3)
 .tran 1p 9n 0 100p
 
 .control
@@ -64,17 +78,22 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 let tap0 = v(xline.q0)
+let tap1 = v(xline.q1)
+let tap2 = v(xline.q2)
+let tap3 = v(xline.q3)
+let tap4 = v(xline.q4)
+let tap5 = v(xline.q5)
+let tap6 = v(xline.q6)
+let tap7 = v(xline.q7)
+let tap8 = v(xline.q8)
+let tap9 = v(xline.q9)
 let tap10 = v(xline.q10)
-let p1 = v(p1)
-let p2 = v(p2)
-let p3 = v(p3)
-let p4 = v(p4)
-let p5 = v(p5)
-let p6 = v(p6)
-let p7 = v(p7)
-let p8 = v(p8)
-let p9 = v(p9)
-let p10 = v(p10)
-wrdata line.txt tap0 tap10 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10
+let outp1 = i(vprobe_p1)
+let outn1 = i(vprobe_n1)
+let outp2 = i(vprobe_p2)
+let outn2 = i(vprobe_n2)
+let outp3 = i(vprobe_p3)
+let outn3 = i(vprobe_n3)
+wrdata line.txt tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 outp1 outn1 outp2 outn2 outp3 outn3
 .endc
 .end

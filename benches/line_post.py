@@ -5,55 +5,47 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from uwb_measure import WaveformError, crossings, read_wrdata  # noqa: E402
-from uwb_measure.spectrum import density_dbm_mhz, figures_from_density, frequency_grid, rectangles_fourier  # noqa: E402
+from uwb_measure.segments import (DRAINS, current_rejection, find_segments, rectangle_rejection,  # noqa: E402
+                                  timing_figures)
 
-TARGET_S = 1.25e-9
-WEIGHTS = (1, 3, 6, 8, 9, 9, 8, 6, 3, 1)
+TAPS = [f"tap{k}" for k in range(11)]
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    print(f"line_post: reading {folder / 'line.txt'}")
     try:
-        wave = read_wrdata(folder / "line.txt", ["tap0", "tap10", *(f"p{k}" for k in range(1, 11))])
+        wave = read_wrdata(folder / "line.txt", TAPS + list(DRAINS))
+        time = wave["time"]
+
+        # Take the first rising crossing of each tap
+        taps = []
+        for name in TAPS:
+            found = crossings(time, wave[name], vdd / 2)
+            if found.size == 0:
+                raise WaveformError(f"{name} never rises through {vdd / 2:.3f} V")
+            taps.append(found[0])
+
+        # Find the segments at the unit currents
+        segments = find_segments(time, {name: wave[name] for name in DRAINS}, taps)
+        figures = timing_figures(segments)
+        line_rejection = rectangle_rejection(segments)
+        drain_rejection = current_rejection(time, {name: wave[name] for name in DRAINS}, segments)
     except WaveformError as error:
         sys.exit(f"line_post: {error}")
-    time = wave["time"]
 
-    # Find the launch edge and the pulse edges
-    edges = {}
-    for name, rising in [("tap0", False), ("tap10", False)] + [(f"p{k}", r) for k in range(1, 11) for r in (True, False)]:
-        found = crossings(time, wave[name], vdd / 2, rising)
-        if len(found) == 0:
-            sys.exit(f"line_post: {name} never crosses {vdd / 2:.3f} V {'rising' if rising else 'falling'}")
-        edges[name, rising] = found[0]
-    span = edges["tap10", False] - edges["tap0", False]
-    print(f"line_post: ten-stage delay {span * 1e9:.4f} ns")
-
-    # Scale the edges as calibration scales the line
-    origin = edges["tap0", False]
-    scale = TARGET_S / span
-    starts = np.array([origin + (edges[f"p{k}", True] - origin) * scale for k in range(1, 11)])
-    stops = np.array([origin + (edges[f"p{k}", False] - origin) * scale for k in range(1, 11)])
-    widths = stops - starts
-    spacing = np.diff(starts)
-    heights = np.array([weight * (1 if k % 2 == 0 else -1) for k, weight in enumerate(WEIGHTS)], dtype=float)
-
-    # Spectrum of ideal segment currents at these edges
-    frequency = frequency_grid()
-    density = density_dbm_mhz(np.abs(rectangles_fourier(starts, stops, heights * 1e-3, frequency)))
-    figures = figures_from_density(frequency, density)
-
-    print(f"line_rejection_dbc = {figures.rejection_dbc:.4f}")
-    print(f"pulse_width_mean_ps = {widths.mean() * 1e12:.4f}")
-    print(f"pulse_width_sigma_ps = {widths.std(ddof=1) * 1e12:.4f}")
-    print(f"pulse_spacing_sigma_ps = {spacing.std(ddof=1) * 1e12:.4f}")
-    print(f"ten_stage_delay_ns = {span * 1e9:.5f}")
+    print(f"line_post: ten-stage delay {(taps[-1] - taps[0]) * 1e9:.4f} ns, currents lag the taps by "
+          f"{segments.delay * 1e12:.1f} ps")
+    print("line_post: widths " + " ".join(f"{width * 1e12:.1f}" for width in segments.widths) + " ps")
+    print(f"line_rejection_dbc = {line_rejection:.4f}")
+    print(f"drain_rejection_dbc = {drain_rejection:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"ten_stage_delay_ns = {(taps[-1] - taps[0]) * 1e9:.5f}")
 
 
 if __name__ == "__main__":

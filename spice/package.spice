@@ -1,22 +1,17 @@
 * Package, bond wires and balun
 
-* The balun ratio n = 1.5 (secondary over half-primary turns) keeps the drain transfer flat. Each drain
-* carries about 0.8 pF (27 cascode drains and its pad) behind 0.7 nH of bond wire and 0.28 nH of balun
-* leakage. Against the reflected 50/n^2 = 22 ohm, a drain current reaches ANT with 34.1 ohm at 1.3 GHz
-* and 34.3 ohm at 4 GHz (AC run of package, pa_array and bias at tt, units off). The same run reads
-* +0.8 dB from 1.3 to 4 GHz at n = 1.6 and -1.8 dB at n = 1.3, which would shape the side band. A larger
-* n also lowers the drain swing V(ANT)/n, but the ring n I sqrt(L/C) of a 9-unit step grows with it.
+* The balun ratio n = 1.7 (secondary over half-primary turns) keeps the drain transfer flat at the
+* extracted drain capacitance. Against the reflected 50/n^2 = 17 ohm, each drain sees its pads, about
+* 0.42 nH of bond wire and 0.28 nH of balun leakage, whose 18 ohm at 4 GHz sets the drain swing for a given
+* antenna power. The swing is lowest where the two are about equal, which is near this n.
 *
 * Bond wires are 1 mm of 25 um gold, 1 nH and 0.15 ohm at 4 GHz each. Wires on one pad couple with
-* k = 0.4, so m wires act as one of L (1 + (m - 1) k) / m and R / m. Each drain pad takes 2 wires and
-* VSSP takes 4. The drain pads, the VSSP wires and the centre tap form a common-mode loop that only the
-* wire resistance damps (a drain impedance peak near 5.7 GHz), and the PA current envelope rings in it,
-* so VSSP gets the most wires. Every other supply and ground pad takes 2 wires and each signal pad 1.
-*
-* The switch gates should see 10-90% edges near 40 ps, the same for every group. A switch turns on at
-* its threshold above a discharged tail node and turns off above a charged one, so slower edges narrow
-* the current segments and open gaps between them. Faster edges cost driver area and excite the
-* common-mode ring harder.
+* k = 0.4, so m wires act as one of L (1 + (m - 1) k) / m and R / m. Each drain has two pads of two wires,
+* placed apart so that their wires couple with k = 0.2 only, which gives 0.42 nH. One pad of two wires
+* (0.7 nH) left the drains swinging 0.5 V below the supply at ss_cold, below the stack's compliance.
+* VSSP takes 4 wires. The drain pads, the VSSP wires and the centre tap form a common-mode loop that only
+* the wire resistance damps, so VSSP gets the most wires. Every other supply and ground pad takes 2 wires
+* and each signal pad 1.
 *
 * The pad capacitance is 50 fF on every signal and supply pad, to the ground pad of its domain.
 * The kit's bondpad model holds none.
@@ -24,8 +19,7 @@
 * The balun is three coupled windings with k = 0.99. The half-primary inductance of 14.1 nH puts the
 * low corner at 0.25 GHz against the reflected load. The Q of 8 at 4 GHz is a shunt resistance of
 * 8 w L across each winding. A series resistance of that Q would be 44 ohm in each half-primary and
-* 100 ohm in the secondary, and no broadband balun would remain. Driven at a primary end, the balun
-* alone gives 31.7 ohm at 1.3 GHz and 32.2 ohm at 4 GHz (0.14 dB apart) against the ideal 50/n = 33.3 ohm.
+* 100 ohm in the secondary, and no broadband balun would remain.
 
 .subckt package OUTP OUTN VDDL VSSL VDDD VSSD VSSP LAUNCH REF IREF RSTN ANT VDD VSS LAUNCH_B REF_B IREF_B
 + RSTN_B
@@ -33,15 +27,16 @@
 .param two_l={wire_l*(1+wire_k)/2} two_r={wire_r/2}
 .param four_l={wire_l*(1+3*wire_k)/4} four_r={wire_r/4}
 .param pad_c=50f
-.param ratio=1.5 half_l=14.1n coupling=0.99 q_loss=8 w_centre={2*3.14159265*4e9}
+.param drain_k=0.2 drain_l={two_l*(1+drain_k)/2} drain_r={two_r/2}
+.param ratio=1.7 half_l=14.1n coupling=0.99 q_loss=8 w_centre={2*3.14159265*4e9}
 
-* Drain pads
-lbond_outp OUTP wire_outp {two_l}
-rbond_outp wire_outp primary_p {two_r}
-lbond_outn OUTN wire_outn {two_l}
-rbond_outn wire_outn primary_n {two_r}
-cpad_outp OUTP VSSP {pad_c}
-cpad_outn OUTN VSSP {pad_c}
+* Drain pads, two a drain
+lbond_outp OUTP wire_outp {drain_l}
+rbond_outp wire_outp primary_p {drain_r}
+lbond_outn OUTN wire_outn {drain_l}
+rbond_outn wire_outn primary_n {drain_r}
+cpad_outp OUTP VSSP {2*pad_c}
+cpad_outn OUTN VSSP {2*pad_c}
 
 * Supply and ground pads
 lbond_vddl VDDL wire_vddl {two_l}

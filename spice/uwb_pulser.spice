@@ -1,6 +1,6 @@
 * uwb_pulser
 
-.subckt uwb_pulser LAUNCH REF IREF T0 T1 T2 T3 T4 PULSE_EN CAL_EN EARLY OUTP OUTN VDDL VSSL VDDD VSSD VSSP
+.subckt uwb_pulser LAUNCH REF IREF T0 T1 T2 T3 T4 PULSE_EN CAL_EN EARLY OUTP OUTN VDDL_PAD VSSL VDDD_PAD VSSD VSSP
 
 * bias
 xbias IREF VBN VCAS VSTP VSTN VDDL VSSL VSSP bias
@@ -43,12 +43,17 @@ cwref REFD VSSL 20f
 cwcal CAL_EN VSSL 40f
 cwearly EARLY VSSL 40f
 
-* supply decoupling, cap_cmim, one group a rail
+* supply feeds and decoupling
+* Each rail is fed from its pad through a 3 ohm rppd, which damps the bank against the bond wires. A bank fed
+* straight from the pad rang 40 mV above the supply after the tap drivers' burst at ff_cold, and every idle
+* device on the rail sees that peak. The drop is under 1 mV at the average current.
+xrfl VDDL_PAD VDDL VSSL rppd w=67e-6 l=0.5e-6 m=1 b=0
 xcdl VDDL VSSL cap_cmim w=50e-6 l=50e-6 m=14
-xcdd VDDD VSSD cap_cmim w=50e-6 l=50e-6 m=80
+xrfd VDDD_PAD VDDD VSSD rppd w=67e-6 l=0.5e-6 m=1 b=0
+xcdd VDDD VSSD cap_cmim w=50e-6 l=50e-6 m=107
 
 * ground ties: the PA gates return their drive charge to VSSP, and the tap gates read the line against VSSL
-* The 1 ohm rppd in each tie damps the ring of the die against the bond wires, which would otherwise last
+* The 1.5 ohm rppd in each tie damps the ring of the die against the bond wires, which would otherwise last
 * from one clock edge to the next.
 xcgp VSSD gtie_p cap_cmim w=50e-6 l=50e-6 m=54
 xrgp gtie_p VSSP VSSP rppd w=130e-6 l=0.5e-6 m=1 b=0

@@ -24,8 +24,9 @@ def test_ideal_pulse():
 @pytest.mark.parametrize("term, moved", [
     ("unit current", {"heights"}),
     ("odd against even", {"heights"}),
-    ("pulse edge", {"starts", "stops"}),
-    ("overlap", {"stops"}),
+    ("segment edge", {"starts", "stops"}),
+    ("common width", {"starts", "stops"}),
+    ("odd against even width", {"starts", "stops"}),
     ("stage delay", {"starts", "stops"}),
     ("tap scale", {"starts", "stops"}),
 ])
@@ -53,3 +54,8 @@ def test_monte_carlo_repeats():
     second = budget.monte_carlo(budget.ALL_TERMS, frequency, draws=3)
     assert first.tolist() == second.tolist()
     assert np.isfinite(first).all() and np.unique(first).size == 3
+
+
+def test_package_transfer_tilts_the_density():
+    frequency = np.array([1.3e9, 4e9])
+    assert budget.transfer_db(frequency).tolist() == pytest.approx([0.0, -budget.TRANSFER_DB])

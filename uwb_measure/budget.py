@@ -11,14 +11,17 @@ from .spectrum import density_dbm_mhz, figures_from_density, frequency_grid, rec
 SEGMENT_S = 125e-12
 GROUP_UNITS = [1, 3, 5, 5, 3, 1]
 COPIES = 3
-DRAWS = 400
+DRAWS = 300
 SEED = 1
 
-UNIT_SIGMA = 0.007
-STAGE_SIGMA = 0.003
-EDGE_SIGMA_S = 0.3e-12
+UNIT_SIGMA = 0.0035
+STAGE_SIGMA = 0.004
+EDGE_SIGMA_S = 0.5e-12
 ODD_EVEN = 0.01
-OVERLAP_S = 2e-12
+WIDTH_S = 15e-12
+ODD_EVEN_WIDTH_S = 1e-12
+TRANSFER_DB = 0.5
+TRANSFER_HZ = (1.3e9, 4e9)
 
 # The calibrated tap scale is taken at its worst case, every tap 4% short. The search ends on the
 # short-tap side, and the ideal pulse loses more rejection there than at 4% long.
@@ -26,8 +29,9 @@ TAP_SCALE = -0.04
 
 GROUPS = {
     "amplitude ratio": ("unit current", "odd against even"),
-    "edge asymmetry": ("pulse edge", "overlap"),
+    "edge asymmetry": ("segment edge", "common width", "odd against even width"),
     "tap delay": ("stage delay", "tap scale"),
+    "package": ("package transfer",),
 }
 ALL_TERMS = tuple(term for terms in GROUPS.values() for term in terms)
 
@@ -37,7 +41,7 @@ UNIT_SEGMENT = np.array([2 * copy + group for copy in range(COPIES)
 SIGN = np.where(np.arange(SEGMENTS) % 2 == 0, 1.0, -1.0)
 
 # Median and 99th percentile that the allocation was set for
-PLANNED = (-43.0, -38.6)
+PLANNED = (-42.0, -37.1)
 
 DOCUMENT = Path(__file__).resolve().parent.parent / "doc" / "error_budget.rst"
 
@@ -67,23 +71,35 @@ def pulse(draw, terms, tap_scale=TAP_SCALE):
     taps = scale * np.concatenate(([0.0], np.cumsum(stages)))
 
     starts, stops = taps[:-1].copy(), taps[1:].copy()
-    if "pulse edge" in terms:
+    if "segment edge" in terms:
         starts += EDGE_SIGMA_S * draw.rise
         stops += EDGE_SIGMA_S * draw.fall
-    if "overlap" in terms:
-        stops += OVERLAP_S
+    if "common width" in terms:
+        starts -= WIDTH_S / 2
+        stops += WIDTH_S / 2
+    if "odd against even width" in terms:
+        starts -= SIGN * ODD_EVEN_WIDTH_S / 4
+        stops += SIGN * ODD_EVEN_WIDTH_S / 4
     return starts, stops, heights
 
 
-def rejection_dbc(starts, stops, heights, frequency):
+def transfer_db(frequency):
+    """Package and extraction tilt: TRANSFER_DB less at the upper frequency than at the lower one, linear in f."""
+    low, high = TRANSFER_HZ
+    return -TRANSFER_DB * (np.asarray(frequency, dtype=float) - low) / (high - low)
+
+
+def rejection_dbc(starts, stops, heights, frequency, terms=()):
     density = density_dbm_mhz(np.abs(rectangles_fourier(starts, stops, heights, frequency)))
+    if "package transfer" in terms:
+        density = density + transfer_db(frequency)
     return figures_from_density(frequency, density).rejection_dbc
 
 
 def monte_carlo(terms, frequency, draws=DRAWS, seed=SEED):
     """Rejection of every draw. Every term is drawn in every case, so all cases see the same draws."""
     rng = np.random.default_rng(seed)
-    return np.array([rejection_dbc(*pulse(Draw.take(rng), terms), frequency) for _ in range(draws)])
+    return np.array([rejection_dbc(*pulse(Draw.take(rng), terms), frequency, terms) for _ in range(draws)])
 
 
 def simple_table(header, rows):
@@ -105,10 +121,12 @@ def document(ideal, long_taps, short_taps, results):
     terms = simple_table(["Term", "Group", "Allocation", "Drawn as"], [
         ["Unit current", "amplitude ratio", f"{UNIT_SIGMA:.1%} sigma", "each of the 54 units, summed into its segment"],
         ["Odd against even amplitude", "amplitude ratio", f"{ODD_EVEN:.0%}", "fixed, odd pulses (OUTP) above even pulses (OUTN)"],
-        ["Pulse edge", "edge asymmetry", f"{EDGE_SIGMA_S * 1e12:.1f} ps sigma", "each edge of each of the ten pulses"],
-        ["Overlap of segments", "edge asymmetry", f"{OVERLAP_S * 1e12:.0f} ps", "fixed, each pulse ends after the next one starts"],
+        ["Segment edge", "edge asymmetry", f"{EDGE_SIGMA_S * 1e12:.1f} ps sigma", "each start and each stop, independently"],
+        ["Common segment width", "edge asymmetry", f"{WIDTH_S * 1e12:.0f} ps", "fixed, every segment wider by this"],
+        ["Odd against even width", "edge asymmetry", f"{ODD_EVEN_WIDTH_S * 1e12:.0f} ps", "fixed, odd segments wider than even ones"],
         ["Stage delay", "tap delay", f"{STAGE_SIGMA:.1%} sigma", "each of the ten stages, summed along the line"],
         ["Calibrated tap scale", "tap delay", f"{abs(TAP_SCALE):.0%}", "worst case, every tap short"],
+        ["Package and extraction", "package", f"{TRANSFER_DB:.1f} dB", "fixed, 4 GHz transfer below 1.3 GHz, linear"],
     ])
     figures = simple_table(["Case", "Median (dBc)", "99th percentile (dBc)"],
                            [[name, f"{median:.1f}", f"{p99:.1f}"] for name, (median, p99) in results.items()])
