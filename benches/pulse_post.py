@@ -12,8 +12,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from uwb_measure import (FIGURE_NAMES, WaveformError, crossings, integrate, lowest, measure_pulse,  # noqa: E402
                          read_wrdata, window, worst_figures)
 
-# Stack compliance at ss_hot: the drain voltage at which a unit current is 1% below its value at 1.2 V (a DC sweep of pa_unit)
-COMPLIANCE_V = 0.67
+# Stack compliance by process, supply and temperature: the drain voltage at which a unit current is 1% below its
+# value at 1.2 V, from a DC sweep of pa_unit with the bias (the note on the PA array and bias)
+COMPLIANCE_V = {
+    ("tt", 1.2, 27): 0.634,
+    ("ss", 1.08, 85): 0.686,
+    ("ss", 1.08, -20): 0.520,
+    ("ff", 1.32, -20): 0.717,
+    ("ff", 1.08, 85): 0.649,
+}
 
 PERIOD_S = 100e-9
 PULSE_LEAD_S = 1e-9
@@ -35,6 +42,17 @@ COLUMNS = ["ant", "done", "clk", "psup", "vstress", "vdrain"]
 
 class RunError(Exception):
     pass
+
+
+def stack_compliance(vdd):
+    """Compliance of the unit stack at the run's process, supply and temperature."""
+    try:
+        key = (os.environ["SIGNOFF_PROCESS"], round(vdd, 3), round(float(os.environ["SIGNOFF_TEMP"])))
+    except (KeyError, ValueError) as problem:
+        raise RunError(f"SIGNOFF_PROCESS and SIGNOFF_TEMP must be set ({problem})")
+    if key not in COMPLIANCE_V:
+        raise RunError(f"no stack compliance is known for {key}")
+    return COMPLIANCE_V[key]
 
 
 def describe(figures):
@@ -108,8 +126,9 @@ def measure(folder, vdd):
     # Find the drain headroom in the pulse windows
     drain = min(lowest(time, data["vdrain"], start, stop) for start, stop in windows)
     if drain < IDLE_DRAIN_V:
-        print(f"lowest conducting drain {drain:.3f} V, compliance {COMPLIANCE_V:.2f} V")
-        results["drain_headroom_v"] = drain - COMPLIANCE_V
+        compliance = stack_compliance(vdd)
+        print(f"lowest conducting drain {drain:.3f} V, compliance {compliance:.3f} V")
+        results["drain_headroom_v"] = drain - compliance
     else:
         print("no PA drain conducts in the pulse windows, so no drain headroom")
 

@@ -1,9 +1,10 @@
 * Package, bond wires and balun
 
-* The balun ratio n = 1.7 (secondary over half-primary turns) keeps the drain transfer flat at the
-* extracted drain capacitance. Against the reflected 50/n^2 = 17 ohm, each drain sees its pads, about
-* 0.42 nH of bond wire and 0.28 nH of balun leakage, whose 18 ohm at 4 GHz sets the drain swing for a given
-* antenna power. The swing is lowest where the two are about equal, which is near this n.
+* The balun ratio n = 2.4 (secondary over half-primary turns) keeps the drain transfer flat against the drain
+* capacitance. Each drain sees its pads, about 0.42 nH of bond wire and the balun's leakage ahead of the
+* reflected 50/n^2 = 8.7 ohm. At this n the peak density moves by under 1 dB, and the rejection by 0.6 dB, for
+* 0 to 0.8 pF more on each drain. At n = 1.7 the same 0.4 pF cost 1.7 dB of peak density and 1.9 dB of
+* rejection (output-stage runs with ideal gate pulses, the note on the output stage).
 *
 * Bond wires are 1 mm of 25 um gold, 1 nH and 0.15 ohm at 4 GHz each. Wires on one pad couple with
 * k = 0.4, so m wires act as one of L (1 + (m - 1) k) / m and R / m. Each drain has two pads of two wires,
@@ -17,9 +18,9 @@
 * The kit's bondpad model holds none.
 *
 * The balun is three coupled windings with k = 0.99. The half-primary inductance of 14.1 nH puts the
-* low corner at 0.25 GHz against the reflected load. The Q of 8 at 4 GHz is a shunt resistance of
+* low corner at 0.1 GHz against the reflected load. The Q of 8 at 4 GHz is a shunt resistance of
 * 8 w L across each winding. A series resistance of that Q would be 44 ohm in each half-primary and
-* 100 ohm in the secondary, and no broadband balun would remain.
+* 250 ohm in the secondary, and no broadband balun would remain.
 
 .subckt package OUTP OUTN VDDL VSSL VDDD VSSD VSSP LAUNCH REF IREF RSTN ANT VDD VSS LAUNCH_B REF_B IREF_B
 + RSTN_B
@@ -28,7 +29,7 @@
 .param four_l={wire_l*(1+3*wire_k)/4} four_r={wire_r/4}
 .param pad_c=50f
 .param drain_k=0.2 drain_l={two_l*(1+drain_k)/2} drain_r={two_r/2}
-.param ratio=1.7 half_l=14.1n coupling=0.99 q_loss=8 w_centre={2*3.14159265*4e9}
+.param ratio=2.4 half_l=14.1n coupling=0.99 q_loss=8 w_centre={2*3.14159265*4e9}
 
 * Drain pads, two a drain
 lbond_outp OUTP wire_outp {drain_l}

@@ -15,7 +15,7 @@ from uwb_measure.spectrum import density_dbm_mhz, frequency_grid
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "pulse_post.py"
-COMPLIANCE_V = float(re.search(r"(?m)^COMPLIANCE_V = (\S+)", SCRIPT.read_text())[1])
+COMPLIANCE_TT_V = float(re.search(r'\("tt", 1\.2, 27\): (\S+),', SCRIPT.read_text())[1])
 SEGMENT_S = 125e-12
 QUARTER_V = 0.23 / 4
 THREE_COPY = [1, -3, 6, -8, 9, -9, 8, -6, 3, -1]
@@ -23,7 +23,8 @@ SPECTRAL = ["rejection_dbc", "peak_density_dbm_mhz", "centre_ghz", "bandwidth_gh
 
 
 def run(folder, vdd=1.2):
-    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "SIGNOFF_CORNER": "tt", "PATH": "/usr/bin:/bin"}
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
+                   "SIGNOFF_TEMP": "27", "PATH": "/usr/bin:/bin"}
     done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True,
                           timeout=120)
     print(done.stdout + done.stderr)
@@ -75,7 +76,7 @@ def test_worst_of_two_pulses(tmp_path, name):
 
     # Check power, headroom and stress
     assert figures["average_power_mw"] == pytest.approx(0.75, abs=1e-3)
-    assert figures["drain_headroom_v"] == pytest.approx(0.55 - COMPLIANCE_V, abs=1e-6)
+    assert figures["drain_headroom_v"] == pytest.approx(0.55 - COMPLIANCE_TT_V, abs=1e-6)
     assert figures["device_vmax_v"] == pytest.approx(1.35, abs=1e-6)
     assert len(figures) == 8
 
@@ -108,6 +109,16 @@ def test_supply_sets_thresholds(tmp_path):
     assert done.returncode == 0
     assert "CAL_DONE never rises" in done.stdout
     assert not set(SPECTRAL) & set(figures)
+
+
+def test_unknown_corner_has_no_compliance(tmp_path):
+    folder = place(tmp_path, "pulser_nominal_first.txt")
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "SIGNOFF_PROCESS": "sf", "SIGNOFF_TEMP": "27",
+                   "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode != 0
+    assert "no stack compliance is known" in done.stderr
 
 
 def cut(stop):

@@ -24,12 +24,12 @@ C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=VDDL}
 C {lab_pin.sym} 20 -120 0 0 {name=l7 lab=reference_tail}
 C {lab_pin.sym} 20 -150 0 0 {name=l8 lab=VSSP}
 T {one finger of the unit switch, held on} 50 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.7u w=6.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=reference_tail}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=IREF}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=VSSP}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=VSSP}
-T {one 7 um finger of the unit source, so a unit carries 16 x IREF} 50 -20 0 0 0.2 0.2 {}
+T {6.6 um against the unit source's sixteen 7 um fingers, so a unit carries 17 x IREF} 50 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 -150 0 0 {name=R1 w=2u l=0.3u model=rppd body=VSSP spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -180 0 0 {name=l13 lab=IREF}
 C {lab_pin.sym} -200 -120 0 0 {name=l14 lab=VBN}
@@ -47,12 +47,12 @@ C {lab_pin.sym} 500 30 0 0 {name=l20 lab=VSSP}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C4 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 600 30 0 0 {name=l22 lab=VSSP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M4 l=0.7u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M4 l=0.7u w=2.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l23 lab=VSTP}
 C {lab_pin.sym} 780 0 0 0 {name=l24 lab=VBN}
 C {lab_pin.sym} 820 30 0 0 {name=l25 lab=VSSP}
 C {lab_pin.sym} 820 0 0 0 {name=l26 lab=VSSP}
-T {0.4 of a source finger, 40 uA} 850 -20 0 0 0.2 0.2 {}
+T {0.4 of the reference, 40 uA} 850 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l27 lab=VDDL}
 C {lab_pin.sym} 780 -200 0 0 {name=l28 lab=VSTP}
@@ -79,12 +79,12 @@ C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C6 model=cap_cmim w=45u l=45u m=1 sp
 C {lab_pin.sym} 1200 -30 0 0 {name=l41 lab=VSTN}
 C {lab_pin.sym} 1200 30 0 0 {name=l42 lab=VSSL}
 T {3 pF to VSSL} 1250 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 0 {name=l43 lab=VDDL}
 C {lab_pin.sym} 1380 -300 0 0 {name=l44 lab=VSTP}
 C {lab_pin.sym} 1420 -270 0 0 {name=l45 lab=VCAS}
 C {lab_pin.sym} 1420 -300 0 0 {name=l46 lab=VDDL}
-T {40 uA, in triode at 1.08 V, where VCAS sits 40 mV below VDDL} 1450 -320 0 0 0.2 0.2 {}
+T {80 uA, twice M5, so that VCAS stays 20 mV below VDDL at ss_hot and the stack keeps its compliance} 1450 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -150 0 0 {name=M9 l=0.4u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -180 0 0 {name=l47 lab=VCAS}
 C {lab_pin.sym} 1380 -150 0 0 {name=l48 lab=VCAS}

@@ -22,5 +22,5 @@ the ten pulses lay between 117 and 134 ps, and the second pulse read -41.7 dBc.
 
 Pure capacitive ties left the die ringing against the bond wires at about 3.6 GHz, 25 mV peak to peak, from one
 clock edge to the next, and the whole-circuit run at tt ran past signoff's 30-minute limit. Each tie now has a
-1 ohm rppd in series. The ring then dies within about 20 ns of an edge, the scratch run reads -41.7 dBc with
+1.5 ohm rppd in series (130 um by 0.5 um). The ring then dies within about 20 ns of an edge, the scratch run reads -41.7 dBc with
 VSSD within -27 and +64 mV of VSSP, and a 420 ns stretch of the pulser deck runs in a third of the time.

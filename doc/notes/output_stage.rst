@@ -1,0 +1,45 @@
+Output stage margins
+====================
+
+The unit current, the balun ratio and the drain bond wires set the peak density and the drain swing together.
+The output stage now uses a balun ratio of 2.4, two pads of two bond wires on each drain, a unit current of
+17 times IREF and a VCAS that stays 20 mV below VDDL at ss_hot.
+
+Failure
+-------
+
+At n = 1.5 with one pad of two wires on each drain (0.7 nH), the drains swung 0.5 V below the supply at ss, to
+0.58 V at ss_cold and 0.62 V at ss_hot, below the stack's compliance. The peak density sat 0.6 dB above its lower
+limit at tt and ss_hot, and the 4 GHz transfer fell with every femtofarad that extraction adds to a drain. With
+ideal 125 ps gate pulses, 0.4 pF more on each drain at n = 1.7 lowered the peak density at tt from -47.16 to
+-48.83 dBm/MHz and the rejection from -44.9 to -43.0 dBc, and left -49.66 dBm/MHz at ss_cold.
+
+Fix
+---
+
+Each drain now has two pads of two wires, placed apart (0.42 nH). The density rises with n while the drain
+capacitance shunts the current at 4 GHz, and from n = 2.2 up the transfer no longer falls with more capacitance.
+At n = 2.4 the peak density moves by under 1 dB, and the rejection by 0.6 dB, for 0 to 0.8 pF more on each
+drain, so the choice holds for the extracted array. The bias reference is 6.6 um against the unit source's
+sixteen 7 um fingers, so a unit carries 17 times IREF (6% more than before), which centres the density in its
+window. VCAS is fed with 80 uA, which keeps it 20 mV below VDDL at ss_hot rather than 40 mV, and lowers the
+stack's compliance there from 0.720 to 0.686 V.
+
+Output-stage scratch runs of bias, pa_array and package with ideal 125 ps gate pulses (35 ps edges) and 0.4 pF
+more on each drain read:
+
+================  =====================  ==============  ===============  =============
+Corner            Peak density, dBm/MHz  Rejection, dBc  Lowest drain, V  Compliance, V
+================  =====================  ==============  ===============  =============
+tt                -46.47                 -47.53          0.776            0.634
+ss_hot            -47.25                 -48.36          0.686            0.686
+ss_cold           -47.27                 -48.63          0.679            0.520
+ff_cold           -45.93                 -47.12          0.875            0.717
+ff, 1.08 V, 85 C  -46.53                 -46.20          0.672            0.649
+================  =====================  ==============  ===============  =============
+
+The compliance is the drain voltage at which a unit's current is 1% below its value at 1.2 V on the drain, from a
+DC sweep of one pa_unit with the bias. It is set by the slope of the output current more than by a knee, and
+bench pulser reads it from a table by process, supply and temperature. Note that ss_hot keeps no headroom in these runs, because VCAS
+cannot rise above VDDL there and sits at 1.040 V during the pulses. A wider source (80 um instead of 56 um a half
+stack) would lower the compliance by another 50 mV at the cost of area and gate capacitance on VBN.
