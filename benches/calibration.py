@@ -79,8 +79,9 @@ xearly early_rx_load early vddd 0 sg13g2_buf_1
 def sweep_deck(header, netlist, vdd):
     """One launch at each code, 0 to 31, after one launch to settle, with the trim bits set by kit buffers.
 
-    A switch that turns on while its tap is high dumps the charge of its floating plate onto the tap and sends a
-    false edge down the line, so each new code is applied 4.5 ns after a launch, while every tap is low. The line
+    A switch that turns on while a starved node is held only by its reset pMOS dumps the charge of its floating
+    plate onto that node and can send a false edge down the line, so each new code is applied 4.5 ns after a
+    launch, while every starved node is held low by its switch and starving stack. The line
     takes up to 30 ns to recover after LAUNCH falls at ss_hot, so LAUNCH is high for 5 ns of each 40 ns.
 
     The sweep runs at reltol 1e-3, as the search does. Against 1e-4 it reads the ten-stage delay 2.6 to 3.6 ps
@@ -109,8 +110,8 @@ def sweep_deck(header, netlist, vdd):
     stop = 34 * period
     lines.append(f".tran 1p {stop}n 0 1n")
     for code in range(32):
-        lines.append(f".meas tran delay{code} trig v(xdut.xline.q0) val={{supply/2}} fall={code + 2} "
-                     f"targ v(xdut.xline.q10) val={{supply/2}} fall={code + 2}")
+        lines.append(f".meas tran delay{code} trig v(xdut.xline.q0) val={{supply/2}} rise={code + 2} "
+                     f"targ v(xdut.xline.q10) val={{supply/2}} rise={code + 2}")
         lines.append(f".meas tran early{code} find v(early) at={(code + 2) * period + period * 0.6:g}n")
     lines.append(".end")
     return "\n".join(lines) + "\n"

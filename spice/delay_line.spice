@@ -3,13 +3,12 @@
 .subckt delay_line LAUNCH PULSE_EN T0 T1 T2 T3 T4 VSTP VSTN P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 TAP10
 + VDDL VSSL VDDD VSSD
 
-* launch buffer: three inversions, so the line runs on a falling edge through its starved pull-downs
+* launch buffer
 xbin1 l1 LAUNCH VDDL VSSL sg13g2_inv_1
-xbin2 l2 l1 VDDL VSSL sg13g2_inv_2
-xbin3 l3 l2 VDDL VSSL sg13g2_inv_4
+xbin2 l2 l1 VDDL VSSL sg13g2_inv_4
 
 * launch stage, so that tap 0 has the same slope as every later tap
-xd0 l3 q0 T0 T1 T2 T3 T4 VSTP VSTN VDDL VSSL delay_cell
+xd0 l2 q0 T0 T1 T2 T3 T4 VSTP VSTN VDDL VSSL delay_cell
 
 * ten stages
 xd1 q0 q1 T0 T1 T2 T3 T4 VSTP VSTN VDDL VSSL delay_cell
@@ -23,7 +22,7 @@ xd8 q7 q8 T0 T1 T2 T3 T4 VSTP VSTN VDDL VSSL delay_cell
 xd9 q8 q9 T0 T1 T2 T3 T4 VSTP VSTN VDDL VSSL delay_cell
 xd10 q9 q10 T0 T1 T2 T3 T4 VSTP VSTN VDDL VSSL delay_cell
 
-* tap gates: pulse k is high from the fall of tap k-1 to the fall of tap k
+* tap gates: pulse k is high from the rise of tap k-1 to the rise of tap k
 xg1 q1 q0 PULSE_EN P1 VDDD VSSD tap_gate
 xg2 q2 q1 PULSE_EN P2 VDDD VSSD tap_gate
 xg3 q3 q2 PULSE_EN P3 VDDD VSSD tap_gate
@@ -39,11 +38,10 @@ xg10 q10 q9 PULSE_EN P10 VDDD VSSD tap_gate
 xg0 q0 VSSD VSSD pd0 VDDD VSSD tap_gate
 xg11 VSSD q10 VSSD pd11 VDDD VSSD tap_gate
 
-* tap 10 buffer: one more stage loads tap 10 as the stages load every tap, then three inversions
+* tap 10 buffer: one more stage loads tap 10 as the stages load every tap
 xd11 q10 q11 T0 T1 T2 T3 T4 VSTP VSTN VDDL VSSL delay_cell
 xbo1 o1 q11 VDDL VSSL sg13g2_inv_1
-xbo2 o2 o1 VDDL VSSL sg13g2_inv_2
-xbo3 TAP10 o2 VDDL VSSL sg13g2_inv_4
+xbo2 TAP10 o1 VDDL VSSL sg13g2_inv_4
 
 * estimated wire loads, 25 um of stage pitch and the trim bus along the line
 cw0 q0 VSSL 5f

@@ -10,15 +10,13 @@ xline LAUNCH PULSE_EN T0 T1 T2 T3 T4 VSTP VSTN P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 TA
 
 * reference path, a copy of the launch buffer, launch stage and tap 10 buffer
 xrin1 r1 REF VDDL VSSL sg13g2_inv_1
-xrin2 r2 r1 VDDL VSSL sg13g2_inv_2
-xrin3 r3 r2 VDDL VSSL sg13g2_inv_4
-xrd0 r3 rq0 T0 T1 T2 T3 T4 VSTP VSTN VDDL VSSL delay_cell
+xrin2 r2 r1 VDDL VSSL sg13g2_inv_4
+xrd0 r2 rq0 T0 T1 T2 T3 T4 VSTP VSTN VDDL VSSL delay_cell
 xrga rq0 VSSD VSSD rpa VDDD VSSD tap_gate
 xrgb VSSD rq0 VSSD rpb VDDD VSSD tap_gate
 xrd11 rq0 rq11 T0 T1 T2 T3 T4 VSTP VSTN VDDL VSSL delay_cell
 xrout1 ro1 rq11 VDDL VSSL sg13g2_inv_1
-xrout2 ro2 ro1 VDDL VSSL sg13g2_inv_2
-xrout3 REFD ro2 VDDL VSSL sg13g2_inv_4
+xrout2 REFD ro1 VDDL VSSL sg13g2_inv_4
 cwrq0 rq0 VSSL 5f
 
 * phase detector

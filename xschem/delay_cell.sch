@@ -5,107 +5,118 @@ V {}
 S {}
 E {}
 T {delay_cell} -140 -520 0 0 0.5 0.5 {}
-T {first inverter} -40 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=M1S l=0.5u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -360 0 0 {name=l1 lab=VSTP}
-C {lab_pin.sym} 20 -390 0 0 {name=l2 lab=VDDL}
-C {lab_pin.sym} 20 -360 0 0 {name=l3 lab=VDDL}
-C {lab_pin.sym} 20 -330 0 0 {name=l4 lab=sp1}
-T {48x the VSTP reference: MID must rise fast, so this stage is hardly starved} 60 -375 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -280 0 0 {name=M1P l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -280 0 0 {name=l5 lab=IN}
-C {lab_pin.sym} 20 -310 0 0 {name=l6 lab=sp1}
-C {lab_pin.sym} 20 -280 0 0 {name=l7 lab=VDDL}
-C {lab_pin.sym} 20 -250 0 0 {name=l8 lab=MID}
-T {wide pull-up for the launch edge (IN falls), a sharp MID into the starved stage} 60 -295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=IN}
-C {lab_pin.sym} 20 -230 0 0 {name=l10 lab=MID}
-C {lab_pin.sym} 20 -200 0 0 {name=l11 lab=VSSL}
-C {lab_pin.sym} 20 -170 0 0 {name=l12 lab=sn1}
-T {reset edge only, kept small to load the tap lightly} 60 -215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M1NS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -120 0 0 {name=l13 lab=VSTN}
-C {lab_pin.sym} 20 -150 0 0 {name=l14 lab=sn1}
-C {lab_pin.sym} 20 -120 0 0 {name=l15 lab=VSSL}
-C {lab_pin.sym} 20 -90 0 0 {name=l16 lab=VSSL}
-T {2x the VSTN reference, reset edge} 60 -135 0 0 0.2 0.2 {}
-T {second inverter, starved, loaded by the trim bank} 560 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -360 0 0 {name=M2S l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -360 0 0 {name=l17 lab=VSTP}
-C {lab_pin.sym} 620 -390 0 0 {name=l18 lab=VDDL}
-C {lab_pin.sym} 620 -360 0 0 {name=l19 lab=VDDL}
-C {lab_pin.sym} 620 -330 0 0 {name=l20 lab=sp2}
-T {16x the VSTP reference: the reset edge charges the whole bank, and the line must be back within half a period} 660 -375 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -280 0 0 {name=M2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -280 0 0 {name=l21 lab=MID}
-C {lab_pin.sym} 620 -310 0 0 {name=l22 lab=sp2}
-C {lab_pin.sym} 620 -280 0 0 {name=l23 lab=VDDL}
-C {lab_pin.sym} 620 -250 0 0 {name=l24 lab=OUT}
-T {reset edge, small to keep MID light} 660 -295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=M2N l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -200 0 0 {name=l25 lab=MID}
-C {lab_pin.sym} 620 -230 0 0 {name=l26 lab=OUT}
-C {lab_pin.sym} 620 -200 0 0 {name=l27 lab=VSSL}
-C {lab_pin.sym} 620 -170 0 0 {name=l28 lab=sn2}
-T {switch 16 um; the corner spread of the delay suggests it still shares the delay with the tail at ss} 660 -215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -120 0 0 {name=M2NS l=0.5u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -120 0 0 {name=l29 lab=VSTN}
-C {lab_pin.sym} 620 -150 0 0 {name=l30 lab=sn2}
-C {lab_pin.sym} 620 -120 0 0 {name=l31 lab=VSSL}
-C {lab_pin.sym} 620 -90 0 0 {name=l32 lab=VSSL}
-T {36x the VSTN reference: sets the launch-edge delay, near 2.8 ps a code at tt} 660 -135 0 0 0.2 0.2 {}
-T {trim bank, binary, to VSSL} -40 40 0 0 0.3 0.3 {}
-T {unit 2.0 um x 2.0 um: a step under 3.3% at ss_hot; ff_cold needs all 31 units and still ends 0.4% short} -40 70 0 0 0.2 0.2 {}
-T {switches 0.75 um a unit keep the bank RC under 10 ps} -40 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=C0 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 150 0 0 {name=l33 lab=OUT}
-C {lab_pin.sym} 0 210 0 0 {name=l34 lab=b0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MT0 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 280 0 0 {name=l35 lab=T0}
-C {lab_pin.sym} 20 250 0 0 {name=l36 lab=b0}
-C {lab_pin.sym} 20 280 0 0 {name=l37 lab=VSSL}
-C {lab_pin.sym} 20 310 0 0 {name=l38 lab=VSSL}
-C {sg13g2_pr/cap_cmim.sym} 200 180 0 0 {name=C1 model=cap_cmim w=2.0e-6 l=2.0e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 200 150 0 0 {name=l39 lab=OUT}
-C {lab_pin.sym} 200 210 0 0 {name=l40 lab=b1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 280 0 0 {name=MT1 l=0.13u w=0.75u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 280 0 0 {name=l41 lab=T1}
-C {lab_pin.sym} 220 250 0 0 {name=l42 lab=b1}
-C {lab_pin.sym} 220 280 0 0 {name=l43 lab=VSSL}
-C {lab_pin.sym} 220 310 0 0 {name=l44 lab=VSSL}
-C {sg13g2_pr/cap_cmim.sym} 400 180 0 0 {name=C2 model=cap_cmim w=2.0e-6 l=2.0e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 400 150 0 0 {name=l45 lab=OUT}
-C {lab_pin.sym} 400 210 0 0 {name=l46 lab=b2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=MT2 l=0.13u w=0.75u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 280 0 0 {name=l47 lab=T2}
-C {lab_pin.sym} 420 250 0 0 {name=l48 lab=b2}
-C {lab_pin.sym} 420 280 0 0 {name=l49 lab=VSSL}
-C {lab_pin.sym} 420 310 0 0 {name=l50 lab=VSSL}
-C {sg13g2_pr/cap_cmim.sym} 600 180 0 0 {name=C3 model=cap_cmim w=2.0e-6 l=2.0e-6 m=8 spiceprefix=X}
-C {lab_pin.sym} 600 150 0 0 {name=l51 lab=OUT}
-C {lab_pin.sym} 600 210 0 0 {name=l52 lab=b3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=MT3 l=0.13u w=0.75u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 280 0 0 {name=l53 lab=T3}
-C {lab_pin.sym} 620 250 0 0 {name=l54 lab=b3}
-C {lab_pin.sym} 620 280 0 0 {name=l55 lab=VSSL}
-C {lab_pin.sym} 620 310 0 0 {name=l56 lab=VSSL}
-C {sg13g2_pr/cap_cmim.sym} 800 180 0 0 {name=C4 model=cap_cmim w=2.0e-6 l=2.0e-6 m=16 spiceprefix=X}
-C {lab_pin.sym} 800 150 0 0 {name=l57 lab=OUT}
-C {lab_pin.sym} 800 210 0 0 {name=l58 lab=b4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=MT4 l=0.13u w=0.75u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 280 0 0 {name=l59 lab=T4}
-C {lab_pin.sym} 820 250 0 0 {name=l60 lab=b4}
-C {lab_pin.sym} 820 280 0 0 {name=l61 lab=VSSL}
-C {lab_pin.sym} 820 310 0 0 {name=l62 lab=VSSL}
-C {ipin.sym} -400 -400 0 0 {name=p1 lab=IN}
-C {opin.sym} -400 -380 0 0 {name=p2 lab=OUT}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=T0}
-C {ipin.sym} -400 -340 0 0 {name=p4 lab=T1}
-C {ipin.sym} -400 -320 0 0 {name=p5 lab=T2}
-C {ipin.sym} -400 -300 0 0 {name=p6 lab=T3}
-C {ipin.sym} -400 -280 0 0 {name=p7 lab=T4}
-C {iopin.sym} -400 -260 0 0 {name=p8 lab=VSTP}
-C {iopin.sym} -400 -240 0 0 {name=p9 lab=VSTN}
-C {iopin.sym} -400 -220 0 0 {name=p10 lab=VDDL}
-C {iopin.sym} -400 -200 0 0 {name=p11 lab=VSSL}
+C {ipin.sym} -300 -130 0 0 {name=p1 lab=IN}
+C {opin.sym} 560 -130 0 0 {name=p2 lab=OUT}
+C {ipin.sym} -300 380 0 0 {name=p3 lab=T0}
+C {ipin.sym} -300 410 0 0 {name=p4 lab=T1}
+C {ipin.sym} -300 440 0 0 {name=p5 lab=T2}
+C {ipin.sym} -300 470 0 0 {name=p6 lab=T3}
+C {ipin.sym} -300 500 0 0 {name=p7 lab=T4}
+C {iopin.sym} -300 220 0 0 {name=p8 lab=VSTP}
+C {iopin.sym} -300 120 0 0 {name=p9 lab=VSTN}
+C {iopin.sym} -300 -300 0 0 {name=p10 lab=VDDL}
+C {iopin.sym} -300 300 0 0 {name=p11 lab=VSSL}
+N -300 -130 40 -130 {lab=IN}
+N -300 120 40 120 {lab=VSTN}
+N -300 -300 460 -300 {lab=VDDL}
+N -300 300 1240 300 {lab=VSSL}
+N 420 -130 560 -130 {lab=OUT}
+C {lab_pin.sym} -300 380 0 1 {name=l1 lab=T0}
+C {lab_pin.sym} -300 410 0 1 {name=l2 lab=T1}
+C {lab_pin.sym} -300 440 0 1 {name=l3 lab=T2}
+C {lab_pin.sym} -300 470 0 1 {name=l4 lab=T3}
+C {lab_pin.sym} -300 500 0 1 {name=l5 lab=T4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPR l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 120 -230 120 -300 {lab=VDDL}
+N 120 -170 120 -90 {lab=S}
+N 120 -200 160 -200 {lab=VDDL}
+N 160 -200 160 -300 {lab=VDDL}
+T {reset only, kept weak so that its crowbar on the launch edge is small against the starving current} -20 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=MSW l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 80 -200 40 -200 {lab=IN}
+N 40 -200 40 -60 {lab=IN}
+N 40 -60 80 -60 {lab=IN}
+N 120 -30 120 30 {lab=X}
+N 120 -60 160 -60 {lab=VSSL}
+N 160 -60 160 300 {lab=VSSL}
+T {switch 16 um: drops under 0.2 V at the starving current, so X stays near saturation} -260 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MST1 l=0.5u w=86u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 120 90 120 150 {lab=Y}
+N 120 60 160 60 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 180 0 0 {name=MST2 l=0.5u w=86u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 120 210 120 300 {lab=VSSL}
+N 120 180 160 180 {lab=}
+N 80 60 40 60 {lab=VSTN}
+N 40 60 40 180 {lab=VSTN}
+N 40 180 80 180 {lab=VSTN}
+T {starving stack, two 86/0.5 um in series: the L of the VSTN diode, 43x its 40 uA; 86 um2 a device for stage sigma} -260 160 0 0 0.2 0.2 {}
+N 120 -130 340 -130 {lab=S}
+C {lab_pin.sym} 340 -130 0 0 {name=l6 lab=S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 40 0 0 {name=MFB l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 270 -130 270 10 {lab=S}
+N 270 70 270 130 {lab=F}
+N 270 40 300 40 {lab=VSSL}
+N 300 40 300 300 {lab=VSSL}
+C {lab_pin.sym} 230 40 0 0 {name=l7 lab=OUT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 160 0 0 {name=MFE l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 270 190 270 300 {lab=VSSL}
+N 270 160 300 160 {lab=}
+C {lab_pin.sym} 230 160 0 0 {name=l8 lab=IN}
+T {3 um: OUT pulls S the rest of the way once it starts to rise, which sharpens the tap} 330 30 0 0 0.2 0.2 {}
+T {gated by IN so that the reset pMOS never fights it} 330 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPO l=0.2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 420 -230 420 -300 {lab=VDDL}
+N 420 -170 420 -90 {lab=OUT}
+N 420 -200 460 -200 {lab=VDDL}
+N 460 -200 460 -300 {lab=VDDL}
+T {32 um: the tap edge; L 0.2 um for its threshold mismatch, and it trips high so that X stays above the stack's saturation} 480 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=MNO l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 380 -200 340 -200 {lab=S}
+N 340 -200 340 -60 {lab=S}
+N 340 -60 380 -60 {lab=S}
+N 420 -30 420 300 {lab=VSSL}
+N 420 -60 460 -60 {lab=VSSL}
+N 460 -60 460 300 {lab=VSSL}
+T {reset edge only, weak so that the trip point stays high} 480 -80 0 0 0.2 0.2 {}
+T {trim bank, unit 2.3 x 2.3 um (8 fF): about 2.3 ps a code a stage at tt, a step under 3.3% of 1.25 ns at ss_hot} 640 -200 0 0 0.25 0.25 {}
+T {switches 0.75 um a unit keep the bank RC under 10 ps} 640 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -60 0 0 {name=C0 model=cap_cmim w=2.3u l=2.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -90 0 0 {name=l9 lab=S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 30 0 0 {name=MT0 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 700 -30 700 0 {lab=b0}
+C {lab_pin.sym} 660 30 0 0 {name=l10 lab=T0}
+N 700 60 700 300 {lab=VSSL}
+N 700 30 730 30 {lab=VSSL}
+N 730 30 730 300 {lab=VSSL}
+C {sg13g2_pr/cap_cmim.sym} 810 -60 0 0 {name=C1 model=cap_cmim w=2.3u l=2.3u m=2 spiceprefix=X}
+C {lab_pin.sym} 810 -90 0 0 {name=l11 lab=S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 790 30 0 0 {name=MT1 l=0.13u w=0.75u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+N 810 -30 810 0 {lab=b1}
+C {lab_pin.sym} 770 30 0 0 {name=l12 lab=T1}
+N 810 60 810 300 {lab=VSSL}
+N 810 30 840 30 {lab=VSSL}
+N 840 30 840 300 {lab=VSSL}
+C {sg13g2_pr/cap_cmim.sym} 920 -60 0 0 {name=C2 model=cap_cmim w=2.3u l=2.3u m=4 spiceprefix=X}
+C {lab_pin.sym} 920 -90 0 0 {name=l13 lab=S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 30 0 0 {name=MT2 l=0.13u w=0.75u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N 920 -30 920 0 {lab=b2}
+C {lab_pin.sym} 880 30 0 0 {name=l14 lab=T2}
+N 920 60 920 300 {lab=VSSL}
+N 920 30 950 30 {lab=VSSL}
+N 950 30 950 300 {lab=VSSL}
+C {sg13g2_pr/cap_cmim.sym} 1030 -60 0 0 {name=C3 model=cap_cmim w=2.3u l=2.3u m=8 spiceprefix=X}
+C {lab_pin.sym} 1030 -90 0 0 {name=l15 lab=S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1010 30 0 0 {name=MT3 l=0.13u w=0.75u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+N 1030 -30 1030 0 {lab=b3}
+C {lab_pin.sym} 990 30 0 0 {name=l16 lab=T3}
+N 1030 60 1030 300 {lab=VSSL}
+N 1030 30 1060 30 {lab=VSSL}
+N 1060 30 1060 300 {lab=VSSL}
+C {sg13g2_pr/cap_cmim.sym} 1140 -60 0 0 {name=C4 model=cap_cmim w=2.3u l=2.3u m=16 spiceprefix=X}
+C {lab_pin.sym} 1140 -90 0 0 {name=l17 lab=S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 30 0 0 {name=MT4 l=0.13u w=0.75u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+N 1140 -30 1140 0 {lab=b4}
+C {lab_pin.sym} 1100 30 0 0 {name=l18 lab=T4}
+N 1140 60 1140 300 {lab=VSSL}
+N 1140 30 1170 30 {lab=VSSL}
+N 1170 30 1170 300 {lab=VSSL}

@@ -5,124 +5,151 @@ V {}
 S {}
 E {}
 T {tap_gate} -140 -520 0 0 0.5 0.5 {}
-T {input inverters, identical on A and B so that both taps are read at one threshold} -40 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MAP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -380 0 0 {name=l1 lab=A}
-C {lab_pin.sym} 20 -410 0 0 {name=l2 lab=VDDD}
-C {lab_pin.sym} 20 -380 0 0 {name=l3 lab=VDDD}
-C {lab_pin.sym} 20 -350 0 0 {name=l4 lab=a1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MAN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -300 0 0 {name=l5 lab=A}
-C {lab_pin.sym} 20 -330 0 0 {name=l6 lab=a1}
-C {lab_pin.sym} 20 -300 0 0 {name=l7 lab=VSSD}
-C {lab_pin.sym} 20 -270 0 0 {name=l8 lab=VSSD}
-T {3/6 um: fast enough into the NAND for a full P pulse at ss, 18 fF on each tap} 60 -395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MBP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=B}
-C {lab_pin.sym} 20 -230 0 0 {name=l10 lab=VDDD}
-C {lab_pin.sym} 20 -200 0 0 {name=l11 lab=VDDD}
-C {lab_pin.sym} 20 -170 0 0 {name=l12 lab=b1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MBN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 -120 0 0 {name=l13 lab=B}
-C {lab_pin.sym} 20 -150 0 0 {name=l14 lab=b1}
-C {lab_pin.sym} 20 -120 0 0 {name=l15 lab=VSSD}
-C {lab_pin.sym} 20 -90 0 0 {name=l16 lab=VSSD}
-T {same as the A inverter} 60 -215 0 0 0.2 0.2 {}
-T {A path: one more inverter, fast and lightly loaded} 360 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -380 0 0 {name=MA2P l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -380 0 0 {name=l17 lab=a1}
-C {lab_pin.sym} 420 -410 0 0 {name=l18 lab=VDDD}
-C {lab_pin.sym} 420 -380 0 0 {name=l19 lab=VDDD}
-C {lab_pin.sym} 420 -350 0 0 {name=l20 lab=a2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MA2N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -300 0 0 {name=l21 lab=a1}
-C {lab_pin.sym} 420 -330 0 0 {name=l22 lab=a2}
-C {lab_pin.sym} 420 -300 0 0 {name=l23 lab=VSSD}
-C {lab_pin.sym} 420 -270 0 0 {name=l24 lab=VSSD}
-T {3/6 um: its delay is the one that the B path must match} 460 -395 0 0 0.2 0.2 {}
-T {B path balance load} 360 -240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -160 0 0 {name=MDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -160 0 0 {name=l25 lab=b1}
-C {lab_pin.sym} 420 -190 0 0 {name=l26 lab=VDDD}
-C {lab_pin.sym} 420 -160 0 0 {name=l27 lab=VDDD}
-C {lab_pin.sym} 420 -130 0 0 {name=l28 lab=bd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -80 0 0 {name=MDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -80 0 0 {name=l29 lab=b1}
-C {lab_pin.sym} 420 -110 0 0 {name=l30 lab=bd}
-C {lab_pin.sym} 420 -80 0 0 {name=l31 lab=VSSD}
-C {lab_pin.sym} 420 -50 0 0 {name=l32 lab=VSSD}
-T {dummy inverter on b1: 0.5/1 um; a 2/4 um dummy narrows P by 10 ps and loses the ss corners} 460 -175 0 0 0.2 0.2 {}
-T {NAND of a2, b1 and EN} 760 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -380 0 0 {name=MXPA l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -380 0 0 {name=l33 lab=a2}
-C {lab_pin.sym} 820 -410 0 0 {name=l34 lab=VDDD}
-C {lab_pin.sym} 820 -380 0 0 {name=l35 lab=VDDD}
-C {lab_pin.sym} 820 -350 0 0 {name=l36 lab=x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -380 0 0 {name=MXPB l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -380 0 0 {name=l37 lab=b1}
-C {lab_pin.sym} 1020 -410 0 0 {name=l38 lab=VDDD}
-C {lab_pin.sym} 1020 -380 0 0 {name=l39 lab=VDDD}
-C {lab_pin.sym} 1020 -350 0 0 {name=l40 lab=x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -380 0 0 {name=MXPE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -380 0 0 {name=l41 lab=EN}
-C {lab_pin.sym} 1220 -410 0 0 {name=l42 lab=VDDD}
-C {lab_pin.sym} 1220 -380 0 0 {name=l43 lab=VDDD}
-C {lab_pin.sym} 1220 -350 0 0 {name=l44 lab=x}
-T {6 um pull-ups: x rises fast on the A edge} 860 -440 0 0 0.2 0.2 {}
-T {EN pull-up static, so small; its pull-down 24 um to shorten the stack} 1240 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -260 0 0 {name=MXNB l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -260 0 0 {name=l45 lab=b1}
-C {lab_pin.sym} 820 -290 0 0 {name=l46 lab=x}
-C {lab_pin.sym} 820 -260 0 0 {name=l47 lab=VSSD}
-C {lab_pin.sym} 820 -230 0 0 {name=l48 lab=n1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -180 0 0 {name=MXNA l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -180 0 0 {name=l49 lab=a2}
-C {lab_pin.sym} 820 -210 0 0 {name=l50 lab=n1}
-C {lab_pin.sym} 820 -180 0 0 {name=l51 lab=VSSD}
-C {lab_pin.sym} 820 -150 0 0 {name=l52 lab=n2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MXNE l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -100 0 0 {name=l53 lab=EN}
-C {lab_pin.sym} 820 -130 0 0 {name=l54 lab=n2}
-C {lab_pin.sym} 820 -100 0 0 {name=l55 lab=VSSD}
-C {lab_pin.sym} 820 -70 0 0 {name=l56 lab=VSSD}
-T {b1 on top: the B edge pulls x down through a stack already on; b1 and a2 devices 12 um so that a 110 ps window still gives a full pulse at ss_hot} 860 -275 0 0 0.2 0.2 {}
-T {pulse driver, fan-out near 4 a stage into 0.9 pF (nine unit switches and the wire)} 360 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 80 0 0 {name=MD1P l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 80 0 0 {name=l57 lab=x}
-C {lab_pin.sym} 420 50 0 0 {name=l58 lab=VDDD}
-C {lab_pin.sym} 420 80 0 0 {name=l59 lab=VDDD}
-C {lab_pin.sym} 420 110 0 0 {name=l60 lab=y1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MD1N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 160 0 0 {name=l61 lab=x}
-C {lab_pin.sym} 420 130 0 0 {name=l62 lab=y1}
-C {lab_pin.sym} 420 160 0 0 {name=l63 lab=VSSD}
-C {lab_pin.sym} 420 190 0 0 {name=l64 lab=VSSD}
-T {6/12 um} 460 65 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 80 0 0 {name=MD2P l=0.13u w=48u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 80 0 0 {name=l65 lab=y1}
-C {lab_pin.sym} 620 50 0 0 {name=l66 lab=VDDD}
-C {lab_pin.sym} 620 80 0 0 {name=l67 lab=VDDD}
-C {lab_pin.sym} 620 110 0 0 {name=l68 lab=y2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=MD2N l=0.13u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 160 0 0 {name=l69 lab=y1}
-C {lab_pin.sym} 620 130 0 0 {name=l70 lab=y2}
-C {lab_pin.sym} 620 160 0 0 {name=l71 lab=VSSD}
-C {lab_pin.sym} 620 190 0 0 {name=l72 lab=VSSD}
-T {24/48 um} 660 65 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 80 0 0 {name=MD3P l=0.13u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 80 0 0 {name=l73 lab=y2}
-C {lab_pin.sym} 820 50 0 0 {name=l74 lab=VDDD}
-C {lab_pin.sym} 820 80 0 0 {name=l75 lab=VDDD}
-C {lab_pin.sym} 820 110 0 0 {name=l76 lab=P}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MD3N l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 160 0 0 {name=l77 lab=y2}
-C {lab_pin.sym} 820 130 0 0 {name=l78 lab=P}
-C {lab_pin.sym} 820 160 0 0 {name=l79 lab=VSSD}
-C {lab_pin.sym} 820 190 0 0 {name=l80 lab=VSSD}
-T {100/200 um, 5 um fingers: 40 ps edges into nine switches} 860 65 0 0 0.2 0.2 {}
-C {ipin.sym} -400 -400 0 0 {name=p1 lab=A}
-C {ipin.sym} -400 -380 0 0 {name=p2 lab=B}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=EN}
-C {opin.sym} -400 -340 0 0 {name=p4 lab=P}
-C {iopin.sym} -400 -320 0 0 {name=p5 lab=VDDD}
-C {iopin.sym} -400 -300 0 0 {name=p6 lab=VSSD}
+C {ipin.sym} -300 -130 0 0 {name=p1 lab=A}
+C {ipin.sym} -300 140 0 0 {name=p2 lab=B}
+C {ipin.sym} -300 200 0 0 {name=p3 lab=EN}
+C {opin.sym} 1880 -130 0 0 {name=p4 lab=P}
+C {iopin.sym} -300 -300 0 0 {name=p5 lab=VDDD}
+C {iopin.sym} -300 300 0 0 {name=p6 lab=VSSD}
+N -300 -300 1790 -300 {lab=VDDD}
+N -300 300 1790 300 {lab=VSSD}
+C {lab_pin.sym} -300 200 0 1 {name=l1 lab=EN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MAP l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=MAN l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 80 -200 40 -200 {lab=}
+N 40 -200 40 -60 {lab=}
+N 40 -60 80 -60 {lab=}
+N 120 -170 120 -90 {lab=}
+N 120 -230 120 -300 {lab=}
+N 120 -30 120 300 {lab=}
+N 120 -200 130 -200 {lab=}
+N 130 -200 130 -300 {lab=}
+N 120 -60 130 -60 {lab=}
+N 130 -60 130 300 {lab=}
+T {4/4 um at L 0.2 um, the same on A and B, nMOS wide for the rising tap: both taps see one load and one threshold} 40 -260 0 0 0.2 0.2 {}
+N -300 -130 40 -130 {lab=A}
+N 120 -130 180 -130 {lab=a1}
+C {lab_pin.sym} 180 -130 0 1 {name=l2 lab=a1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 140 0 0 {name=MDP l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MDN l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 580 140 540 140 {lab=}
+N 540 140 540 240 {lab=}
+N 540 240 580 240 {lab=}
+N 620 170 620 190 {lab=ad}
+N 620 190 620 210 {lab=ad}
+C {lab_pin.sym} 620 110 0 0 {name=l3 lab=VDDD}
+C {lab_pin.sym} 620 140 0 0 {name=l4 lab=VDDD}
+C {lab_pin.sym} 620 270 0 0 {name=l5 lab=VSSD}
+C {lab_pin.sym} 620 240 0 0 {name=l6 lab=VSSD}
+C {lab_pin.sym} 540 190 0 1 {name=l7 lab=a1}
+T {dummy on a1, 4/2 um: slows the end edge by about 45 ps, so the unit current lasts one stage (without it 39 ps short at tt)} 660 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 140 0 0 {name=MBP l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 240 0 0 {name=MBN l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 230 140 190 140 {lab=}
+N 190 140 190 240 {lab=}
+N 190 240 230 240 {lab=}
+N -300 140 190 140 {lab=B}
+N 270 170 270 190 {lab=b1}
+N 270 190 270 210 {lab=b1}
+C {lab_pin.sym} 270 110 0 0 {name=l8 lab=VDDD}
+C {lab_pin.sym} 270 140 0 0 {name=l9 lab=VDDD}
+C {lab_pin.sym} 270 270 0 0 {name=l10 lab=VSSD}
+C {lab_pin.sym} 270 240 0 0 {name=l11 lab=VSSD}
+N 270 190 310 190 {lab=b1}
+C {lab_pin.sym} 310 190 0 1 {name=l12 lab=b1}
+T {same as the A inverter} 300 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MB2P l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=MB2N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 380 -200 340 -200 {lab=}
+N 340 -200 340 -60 {lab=}
+N 340 -60 380 -60 {lab=}
+N 420 -170 420 -90 {lab=}
+N 420 -230 420 -300 {lab=}
+N 420 -30 420 300 {lab=}
+N 420 -200 430 -200 {lab=}
+N 430 -200 430 -300 {lab=}
+N 420 -60 430 -60 {lab=}
+N 430 -60 430 300 {lab=}
+T {12/4 um, short L: b2 must rise nearly as fast as a1 falls, or the window shrinks by the difference} 340 -260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 340 -130 0 0 {name=l13 lab=b1}
+N 420 -130 860 -130 {lab=b2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MXPB l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -200 0 0 {name=MXPA l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -200 0 0 {name=MXPE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 920 -230 920 -300 {lab=}
+N 920 -170 920 -130 {lab=}
+N 920 -200 950 -200 {lab=}
+N 950 -200 950 -300 {lab=}
+N 1040 -230 1040 -300 {lab=}
+N 1040 -170 1040 -130 {lab=}
+N 1040 -200 1070 -200 {lab=}
+N 1070 -200 1070 -300 {lab=}
+N 1160 -230 1160 -300 {lab=}
+N 1160 -170 1160 -130 {lab=}
+N 1160 -200 1190 -200 {lab=}
+N 1190 -200 1190 -300 {lab=}
+T {6 um: x rises on the A edge and ends the pulse; EN pull-up static, so small} 1180 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -40 0 0 {name=MXNB l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 80 0 0 {name=MXNA l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MXNE l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 920 -130 920 -70 {lab=x}
+N 920 -10 920 50 {lab=n1}
+N 920 110 920 170 {lab=n2}
+N 920 230 920 300 {lab=}
+N 920 -40 950 -40 {lab=}
+N 950 -40 950 300 {lab=}
+N 920 80 950 80 {lab=}
+N 920 200 950 200 {lab=}
+N 880 -200 860 -200 {lab=b2}
+N 860 -200 860 -40 {lab=b2}
+N 860 -40 880 -40 {lab=b2}
+C {lab_pin.sym} 1000 -200 0 0 {name=l14 lab=a1}
+C {lab_pin.sym} 880 80 0 0 {name=l15 lab=a1}
+C {lab_pin.sym} 1120 -200 0 0 {name=l16 lab=EN}
+C {lab_pin.sym} 880 200 0 0 {name=l17 lab=EN}
+T {b2 on top: the start edge pulls x down through a stack that is already on} 980 -20 0 0 0.2 0.2 {}
+T {8 um, so that the start edge reaches x in about one inverter delay} 980 60 0 0 0.2 0.2 {}
+T {16 um, static, shortens the stack} 980 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -200 0 0 {name=MD1P l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -60 0 0 {name=MD1N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1300 -200 1260 -200 {lab=}
+N 1260 -200 1260 -60 {lab=}
+N 1260 -60 1300 -60 {lab=}
+N 1340 -170 1340 -90 {lab=}
+N 1340 -230 1340 -300 {lab=}
+N 1340 -30 1340 300 {lab=}
+N 1340 -200 1350 -200 {lab=}
+N 1350 -200 1350 -300 {lab=}
+N 1340 -60 1350 -60 {lab=}
+N 1350 -60 1350 300 {lab=}
+T {12/6 um} 1260 -260 0 0 0.2 0.2 {}
+N 920 -130 1260 -130 {lab=x}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -200 0 0 {name=MD2P l=0.13u w=48u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -60 0 0 {name=MD2N l=0.13u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1500 -200 1460 -200 {lab=}
+N 1460 -200 1460 -60 {lab=}
+N 1460 -60 1500 -60 {lab=}
+N 1540 -170 1540 -90 {lab=}
+N 1540 -230 1540 -300 {lab=}
+N 1540 -30 1540 300 {lab=}
+N 1540 -200 1550 -200 {lab=}
+N 1550 -200 1550 -300 {lab=}
+N 1540 -60 1550 -60 {lab=}
+N 1550 -60 1550 300 {lab=}
+T {48/24 um} 1460 -260 0 0 0.2 0.2 {}
+N 1340 -130 1460 -130 {lab=y1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -200 0 0 {name=MD3P l=0.13u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -60 0 0 {name=MD3N l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1700 -200 1660 -200 {lab=}
+N 1660 -200 1660 -60 {lab=}
+N 1660 -60 1700 -60 {lab=}
+N 1740 -170 1740 -90 {lab=}
+N 1740 -230 1740 -300 {lab=}
+N 1740 -30 1740 300 {lab=}
+N 1740 -200 1750 -200 {lab=}
+N 1750 -200 1750 -300 {lab=}
+N 1740 -60 1750 -60 {lab=}
+N 1750 -60 1750 300 {lab=}
+T {200/100 um, 5 um fingers: edges near 40 ps into nine switch gates (0.9 pF)} 1660 -260 0 0 0.2 0.2 {}
+N 1540 -130 1660 -130 {lab=y2}
+N 1740 -130 1880 -130 {lab=P}
