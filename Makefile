@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 LEAVES := delay_cell tap_gate pa_unit bias phase_detector
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl sim bench mismatch budget pytest signoff test clean
+.PHONY: all netlists rtl sim bench mismatch crossings budget pytest signoff test clean
 
 all: netlists rtl
 
@@ -43,6 +43,16 @@ bench: all
 # Run the line and ratio benches with 30 mismatch samples
 mismatch: all
 	signoff sim $(CONFIG) line_mismatch ratio --corner tt --samples 30 -j $(JOBS)
+
+# Run each block's shortest bench and the pulser at the crossings of the ranges, outside CI
+CROSSINGS := ff_hot_low ss_hot_bcs ff_cold_wcs
+crossings: all
+	for corner in $(CROSSINGS); do \
+	  for bench in line_mismatch calibration ratio pulser; do \
+	    signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out build/signoff/crossings/$$bench.$$corner > build/crossings.$$bench.$$corner.log 2>&1 & \
+	  done; \
+	done; wait; grep -h "^[a-z_]* [a-z_]*:" build/crossings.*.log
 
 # Regenerate the error budget document
 budget:

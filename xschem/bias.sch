@@ -53,13 +53,13 @@ C {lab_pin.sym} 780 0 0 0 {name=l24 lab=VBN}
 C {lab_pin.sym} 820 30 0 0 {name=l25 lab=VSSP}
 C {lab_pin.sym} 820 0 0 0 {name=l26 lab=VSSP}
 T {0.4 of the reference, 40 uA} 850 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M5 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l27 lab=VDDL}
 C {lab_pin.sym} 780 -200 0 0 {name=l28 lab=VSTP}
 C {lab_pin.sym} 820 -170 0 0 {name=l29 lab=VSTP}
 C {lab_pin.sym} 820 -200 0 0 {name=l30 lab=VDDL}
-T {2/0.5 at 40 uA, the delay cells scale from it} 850 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8/0.5 at 40 uA, wide so that M6 stays saturated at ss_hot, where a 2 um diode left VSTP at 0.2 V} 850 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M6 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 0 {name=l31 lab=VDDL}
 C {lab_pin.sym} 980 -200 0 0 {name=l32 lab=VSTP}
 C {lab_pin.sym} 1020 -170 0 0 {name=l33 lab=VSTN}
@@ -79,7 +79,7 @@ C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C6 model=cap_cmim w=45u l=45u m=1 sp
 C {lab_pin.sym} 1200 -30 0 0 {name=l41 lab=VSTN}
 C {lab_pin.sym} 1200 30 0 0 {name=l42 lab=VSSL}
 T {3 pF to VSSL} 1250 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M8 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 0 {name=l43 lab=VDDL}
 C {lab_pin.sym} 1380 -300 0 0 {name=l44 lab=VSTP}
 C {lab_pin.sym} 1420 -270 0 0 {name=l45 lab=VCAS}

@@ -32,45 +32,33 @@ N 120 -170 120 -90 {lab=S}
 N 120 -200 160 -200 {lab=VDDL}
 N 160 -200 160 -300 {lab=VDDL}
 T {reset only, kept weak so that its crowbar on the launch edge is small against the starving current} -20 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=MSW l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=MSW l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 80 -200 40 -200 {lab=IN}
 N 40 -200 40 -60 {lab=IN}
 N 40 -60 80 -60 {lab=IN}
 N 120 -30 120 30 {lab=X}
 N 120 -60 160 -60 {lab=VSSL}
 N 160 -60 160 300 {lab=VSSL}
-T {switch 16 um: drops under 0.2 V at the starving current, so X stays near saturation} -260 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MST1 l=0.5u w=86u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch 40 um: drops about 0.1 V at the starving current, so the stack and not the switch sets the current} -260 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MST1 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 90 120 150 {lab=Y}
 N 120 60 160 60 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 180 0 0 {name=MST2 l=0.5u w=86u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 180 0 0 {name=MST2 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 210 120 300 {lab=VSSL}
 N 120 180 160 180 {lab=}
 N 80 60 40 60 {lab=VSTN}
 N 40 60 40 180 {lab=VSTN}
 N 40 180 80 180 {lab=VSTN}
-T {starving stack, two 86/0.5 um in series: the L of the VSTN diode, 43x its 40 uA; 86 um2 a device for stage sigma} -260 160 0 0 0.2 0.2 {}
+T {starving stack, two 80/0.5 um in series: the L of the VSTN diode, 40x its 40 uA; 80 um2 a device for stage sigma} -260 160 0 0 0.2 0.2 {}
 N 120 -130 340 -130 {lab=S}
 C {lab_pin.sym} 340 -130 0 0 {name=l6 lab=S}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 40 0 0 {name=MFB l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 270 -130 270 10 {lab=S}
-N 270 70 270 130 {lab=F}
-N 270 40 300 40 {lab=VSSL}
-N 300 40 300 300 {lab=VSSL}
-C {lab_pin.sym} 230 40 0 0 {name=l7 lab=OUT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 160 0 0 {name=MFE l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 270 190 270 300 {lab=VSSL}
-N 270 160 300 160 {lab=}
-C {lab_pin.sym} 230 160 0 0 {name=l8 lab=IN}
-T {3 um: OUT pulls S the rest of the way once it starts to rise, which sharpens the tap} 330 30 0 0 0.2 0.2 {}
-T {gated by IN so that the reset pMOS never fights it} 330 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPO l=0.2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPO l=0.2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 420 -230 420 -300 {lab=VDDL}
 N 420 -170 420 -90 {lab=OUT}
 N 420 -200 460 -200 {lab=VDDL}
 N 460 -200 460 -300 {lab=VDDL}
-T {32 um: the tap edge; L 0.2 um for its threshold mismatch, and it trips high so that X stays above the stack's saturation} 480 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=MNO l=0.2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {48 um: the tap edge; L 0.2 um for its threshold mismatch, and it trips high so that X stays above the stack's saturation} 480 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=MNO l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 -200 340 -200 {lab=S}
 N 340 -200 340 -60 {lab=S}
 N 340 -60 380 -60 {lab=S}
@@ -78,45 +66,45 @@ N 420 -30 420 300 {lab=VSSL}
 N 420 -60 460 -60 {lab=VSSL}
 N 460 -60 460 300 {lab=VSSL}
 T {reset edge only, weak so that the trip point stays high} 480 -80 0 0 0.2 0.2 {}
-T {trim bank, unit 2.3 x 2.3 um (8 fF): about 2.3 ps a code a stage at tt, a step under 3.3% of 1.25 ns at ss_hot} 640 -200 0 0 0.25 0.25 {}
-T {switches 0.75 um a unit keep the bank RC under 10 ps} 640 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -60 0 0 {name=C0 model=cap_cmim w=2.3u l=2.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -90 0 0 {name=l9 lab=S}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 30 0 0 {name=MT0 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim bank, unit 2.49 x 2.49 um (9.3 fF): a step near 3% of 1.25 ns at ss_hot, with the search a few codes inside the bank at every corner} 640 -200 0 0 0.25 0.25 {}
+T {switches 1 um a unit keep the bank RC near 10 ps} 640 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -60 0 0 {name=C0 model=cap_cmim w=2.49u l=2.49u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -90 0 0 {name=l7 lab=S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 30 0 0 {name=MT0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 700 -30 700 0 {lab=b0}
-C {lab_pin.sym} 660 30 0 0 {name=l10 lab=T0}
+C {lab_pin.sym} 660 30 0 0 {name=l8 lab=T0}
 N 700 60 700 300 {lab=VSSL}
 N 700 30 730 30 {lab=VSSL}
 N 730 30 730 300 {lab=VSSL}
-C {sg13g2_pr/cap_cmim.sym} 810 -60 0 0 {name=C1 model=cap_cmim w=2.3u l=2.3u m=2 spiceprefix=X}
-C {lab_pin.sym} 810 -90 0 0 {name=l11 lab=S}
-C {sg13g2_pr/sg13_lv_nmos.sym} 790 30 0 0 {name=MT1 l=0.13u w=0.75u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 810 -60 0 0 {name=C1 model=cap_cmim w=2.49u l=2.49u m=2 spiceprefix=X}
+C {lab_pin.sym} 810 -90 0 0 {name=l9 lab=S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 790 30 0 0 {name=MT1 l=0.13u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 810 -30 810 0 {lab=b1}
-C {lab_pin.sym} 770 30 0 0 {name=l12 lab=T1}
+C {lab_pin.sym} 770 30 0 0 {name=l10 lab=T1}
 N 810 60 810 300 {lab=VSSL}
 N 810 30 840 30 {lab=VSSL}
 N 840 30 840 300 {lab=VSSL}
-C {sg13g2_pr/cap_cmim.sym} 920 -60 0 0 {name=C2 model=cap_cmim w=2.3u l=2.3u m=4 spiceprefix=X}
-C {lab_pin.sym} 920 -90 0 0 {name=l13 lab=S}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 30 0 0 {name=MT2 l=0.13u w=0.75u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 -60 0 0 {name=C2 model=cap_cmim w=2.49u l=2.49u m=4 spiceprefix=X}
+C {lab_pin.sym} 920 -90 0 0 {name=l11 lab=S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 30 0 0 {name=MT2 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 N 920 -30 920 0 {lab=b2}
-C {lab_pin.sym} 880 30 0 0 {name=l14 lab=T2}
+C {lab_pin.sym} 880 30 0 0 {name=l12 lab=T2}
 N 920 60 920 300 {lab=VSSL}
 N 920 30 950 30 {lab=VSSL}
 N 950 30 950 300 {lab=VSSL}
-C {sg13g2_pr/cap_cmim.sym} 1030 -60 0 0 {name=C3 model=cap_cmim w=2.3u l=2.3u m=8 spiceprefix=X}
-C {lab_pin.sym} 1030 -90 0 0 {name=l15 lab=S}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1010 30 0 0 {name=MT3 l=0.13u w=0.75u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1030 -60 0 0 {name=C3 model=cap_cmim w=2.49u l=2.49u m=8 spiceprefix=X}
+C {lab_pin.sym} 1030 -90 0 0 {name=l13 lab=S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1010 30 0 0 {name=MT3 l=0.13u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 N 1030 -30 1030 0 {lab=b3}
-C {lab_pin.sym} 990 30 0 0 {name=l16 lab=T3}
+C {lab_pin.sym} 990 30 0 0 {name=l14 lab=T3}
 N 1030 60 1030 300 {lab=VSSL}
 N 1030 30 1060 30 {lab=VSSL}
 N 1060 30 1060 300 {lab=VSSL}
-C {sg13g2_pr/cap_cmim.sym} 1140 -60 0 0 {name=C4 model=cap_cmim w=2.3u l=2.3u m=16 spiceprefix=X}
-C {lab_pin.sym} 1140 -90 0 0 {name=l17 lab=S}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 30 0 0 {name=MT4 l=0.13u w=0.75u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1140 -60 0 0 {name=C4 model=cap_cmim w=2.49u l=2.49u m=16 spiceprefix=X}
+C {lab_pin.sym} 1140 -90 0 0 {name=l15 lab=S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 30 0 0 {name=MT4 l=0.13u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 N 1140 -30 1140 0 {lab=b4}
-C {lab_pin.sym} 1100 30 0 0 {name=l18 lab=T4}
+C {lab_pin.sym} 1100 30 0 0 {name=l16 lab=T4}
 N 1140 60 1140 300 {lab=VSSL}
 N 1140 30 1170 30 {lab=VSSL}
 N 1170 30 1170 300 {lab=VSSL}

@@ -3,13 +3,12 @@ Timing path: delay cell, tap gates and drivers
 
 Every tap of the line rises on launch. A delay cell holds one starved node, S, which a weak reset pMOS keeps
 at VDDL between launches. When the cell's input rises, the switch MSW connects S to a starving stack of two
-86/0.5 um nMOS devices biased from VSTN, and the stack discharges S together with the trim bank. S is read
+80/0.5 um nMOS devices biased from VSTN, and the stack discharges S together with the trim bank. S is read
 once, by the restoring inverter MPO/MNO, whose output is the tap. That tap feeds the next cell, the two tap
-gates and, at tap 10, the tap 10 buffer. A small pull-down (MFB, gated by the input through MFE) takes S the
-rest of the way once the tap starts to rise, so the tap edge stays sharp. VSTP is no longer used by the cell,
-and the port stays so that the delay_line port list is unchanged.
+gates and, at tap 10, the tap 10 buffer. VSTP is no longer used by the cell, and the port stays so that the
+delay_line port list is unchanged.
 
-The launch buffer and the tap 10 buffer are now two kit inverters each. The REF replica in uwb_pulser is the
+The launch buffer and the tap 10 buffer are two kit inverters each. The REF replica in uwb_pulser is the
 same two inverters, one launch stage with the two dummy tap-gate loads, one more cell and the two-inverter
 output buffer. The calibration sweep measures the rising crossings of q0 and q10.
 
@@ -23,20 +22,20 @@ Sizes
      - Size
      - Reason
    * - MST1, MST2 (delay_cell)
-     - 86/0.5 um, two in series
-     - Same L as the VSTN diode, about 1.7 mA, 86 um2 each for the stage sigma
+     - 80/0.5 um, two in series
+     - Same L as the VSTN diode, 40 times its 40 uA, 80 um2 each for the stage sigma
    * - MSW
-     - 16/0.13 um
-     - Keeps X high enough for the stack to stay near saturation
+     - 40/0.13 um
+     - About 0.1 V at the starving current, so the stack and not the switch sets the current
    * - MPR
      - 1.5/0.13 um
      - Reset only, weak so that its crowbar on the launch edge is small
    * - MPO, MNO
-     - 32/0.2 um, 6/0.2 um
+     - 48/0.2 um, 3/0.2 um
      - Tap edge, trips high so that the stack is still saturated when the tap moves
-   * - C0 to C4
-     - 2.3 x 2.3 um units, binary
-     - About 2.2 ps a code a stage at tt
+   * - C0 to C4, MT0 to MT4
+     - 2.49 x 2.49 um units, binary, 1 um switches
+     - A step of 3.0% at ss_hot, where the search ends lowest
    * - MAP/MAN, MBP/MBN (tap_gate)
      - 4/4 um at L 0.2 um
      - Equal load and threshold on both taps, no minimum length at the tap
