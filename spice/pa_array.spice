@@ -62,7 +62,7 @@ xpa3_group5_unit2 P9 VBN VCAS OUTP3 VSSP pa_unit
 xpa3_group5_unit3 P9 VBN VCAS OUTP3 VSSP pa_unit
 xpa3_group6_unit1 P10 VBN VCAS OUTN3 VSSP pa_unit
 
-* Dummies around the array, held off
+* Ring of dummy half stacks drawn around the array, held off: 46 half stacks are 23 units
 xdummy1 VSSP VBN VCAS VSSP VSSP pa_unit
 xdummy2 VSSP VBN VCAS VSSP VSSP pa_unit
 xdummy3 VSSP VBN VCAS VSSP VSSP pa_unit
@@ -73,6 +73,19 @@ xdummy7 VSSP VBN VCAS VSSP VSSP pa_unit
 xdummy8 VSSP VBN VCAS VSSP VSSP pa_unit
 xdummy9 VSSP VBN VCAS VSSP VSSP pa_unit
 xdummy10 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy11 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy12 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy13 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy14 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy15 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy16 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy17 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy18 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy19 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy20 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy21 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy22 VSSP VBN VCAS VSSP VSSP pa_unit
+xdummy23 VSSP VBN VCAS VSSP VSSP pa_unit
 * gate-load dummies: every pulse line drives exactly nine switch gates, so every group sees the same edge.
 * Each is the unit's switch device alone, source and drain on VSSP, so it carries no current.
 xload_p1_1 VSSP P1 VSSP VSSP sg13_lv_nmos w=48u l=0.13u ng=8 m=1
