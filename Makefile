@@ -4,6 +4,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/uwb_pulser.toml
 CORNER ?= tt
@@ -13,9 +15,9 @@ JOBS ?= $(shell nproc)
 LEAVES := delay_cell tap_gate pa_unit bias phase_detector
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl sim bench mismatch budget pytest signoff test clean
+.PHONY: all netlists rtl layout picture sim bench mismatch budget pytest signoff test clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # Netlist the xschem leaf cells
 netlists: $(NETLISTS)
@@ -24,6 +26,18 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@
+
+# Draw the PA unit array
+layout: build/gds/pa_array.gds
+
+build/gds/pa_array.gds: layout/pa_array.py
+	$(KLAYOUT_PYTHON) layout/pa_array.py $@
+
+# Picture of the array for the notes
+picture: doc/pa_array_layout.png
+
+doc/pa_array_layout.png: layout/pa_array_png.py build/gds/pa_array.gds
+	$(KLAYOUT_PYTHON) layout/pa_array_png.py build/gds/pa_array.gds $@
 
 # Compile cal_sar for d_cosim
 rtl: build/rtl/cal_sar.vvp

@@ -114,3 +114,68 @@ def unit_current(currents):
     """Mean current of one unit (A) over every group of every PA."""
     total = sum(float(np.sum(np.abs(pa))) for pa in currents)
     return total / (len(currents) * sum(GROUP_UNITS))
+
+
+def group_charges(data, vdd):
+    """Each PA's six group charges (C), as a list of three arrays, all positive.
+
+    A group's charge is its drain current integrated over its gate pulse, from halfway
+    through the gap before the pulse to halfway through the gap after it, less the idle
+    current ahead of the first pulse. The window holds both edges, so the charge that the
+    gate couples into the drain on the rise is returned on the fall.
+    """
+    time = data["time"]
+    steps = gate_steps(data, vdd)
+    gap = min(rise - fall for (_, fall), (rise, _) in zip(steps, steps[1:]))
+    idle_stop = steps[0][0] - gap / 2
+    if idle_stop - gap / 2 < time[0]:
+        raise WaveformError("the run holds no idle time ahead of the first gate pulse")
+    result = []
+    for pa in range(1, PA_COUNT + 1):
+        charges = []
+        for group in range(1, 7):
+            pulse = 2 * pa - 2 + group
+            column = drain_column(pa, pulse)
+            if column not in data:
+                raise WaveformError(f"the run has no column {column}")
+            sink = -data[column]
+            idle = _mean(time, sink, idle_stop - gap / 2, idle_stop)
+            rise, fall = steps[pulse - 1]
+            start, stop = rise - gap / 2, fall + gap / 2
+            if stop > time[-1]:
+                raise WaveformError(f"the run ends before the window of P{pulse} does")
+            charges.append(integrate(time, sink, start, stop) - idle * (stop - start))
+        result.append(np.array(charges))
+    return result
+
+
+def weight_errors_pct(charges):
+    """Error of each group's charge against its weight, in percent of the PA's fitted unit charge."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.shape != (6,):
+        raise RatioError(f"a PA has six group charges, not {charges.size}")
+    if not np.isfinite(charges).all():
+        raise RatioError(f"a group charge is not a finite number: {charges.tolist()}")
+    weights = np.array(GROUP_UNITS, dtype=float)
+    unit = float(charges @ weights / (weights @ weights))
+    if unit <= 0:
+        raise RatioError(f"the charges {charges.tolist()} give no positive unit charge")
+    return (charges / (weights * unit) - 1) * 100
+
+
+def shared_pulse_spread_pct(charges):
+    """Largest spread of the charge per unit among the groups of different PAs that one pulse drives.
+
+    The groups of one pulse switch at the same instant and see the same bias kick, so their spread
+    is set by the array itself: placement, drain wiring and mismatch. Percent of their mean.
+    """
+    per_pulse = {}
+    for pa, values in enumerate(charges, 1):
+        if len(values) != len(GROUP_UNITS):
+            raise RatioError(f"a PA has six group charges, not {len(values)}")
+        for group, (value, units) in enumerate(zip(values, GROUP_UNITS), 1):
+            per_pulse.setdefault(2 * pa - 2 + group, []).append(value / units)
+    shared = [np.array(values) for values in per_pulse.values() if len(values) > 1]
+    if not shared:
+        raise RatioError("no pulse drives groups of two PAs")
+    return max(float((values.max() - values.min()) / values.mean() * 100) for values in shared)
