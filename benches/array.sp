@@ -20,9 +20,9 @@ vdrain_n2 outn2 0 {vdd}
 vdrain_p3 outp3 0 {vdd}
 vdrain_n3 outn3 0 {vdd}
 
-* One 0.5 ns pulse on every line in turn, once the bias has settled at 1.5 us, 200 ns apart so that VBN and VCAS
-* recover from each step
-.param first=1.5u spacing=200n high=0.5n edge=50p
+* One 0.5 ns pulse on every line in turn, 200 ns apart so that VBN and VCAS recover from each step. The first
+* pulse waits 2 us, because at ss_hot a pulse at 1.5 us still read 2.3% more charge per unit than one at 1.9 us.
+.param first=2u spacing=200n high=0.5n edge=50p
 vgate1 drive1 0 pulse(0 {vdd} {first} {edge} {edge} {high} 1)
 vgate2 drive2 0 pulse(0 {vdd} {first+spacing} {edge} {edge} {high} 1)
 vgate3 drive3 0 pulse(0 {vdd} {first+2*spacing} {edge} {edge} {high} 1)
@@ -44,7 +44,7 @@ rgate8 drive8 p8 50
 rgate9 drive9 p9 50
 rgate10 drive10 p10 50
 
-.tran 5p 3.5u 1.25u 0.5n
+.tran 5p 4u 1.75u 0.5n
 
 .control
 set wr_singlescale

@@ -39,30 +39,36 @@ P_TRACK_Y0 = 2.7
 P_TRACK_PITCH = 0.5
 P_TRACK_W = 0.24
 VSSP_TRACK = 10
-DRAIN_TRACK_Y0 = 10.2
-DRAIN_TRACK_PITCH = 1.0
+DRAIN_TRACK_Y0 = 10.1
+DRAIN_TRACK_PITCH = 0.9
 DRAIN_TRACK_W = 0.4
+
+# Drain slots mirrored about a VSSP shield, so that OUTP and OUTN see the same wire and touch only once
+DRAIN_SLOTS = {"OUTP1": 0, "OUTP2": 1, "OUTP3": 2, "OUTN3": 4, "OUTN2": 5, "OUTN1": 6}
+SHIELD_SLOT = 3
 P_STUB_X = 2.35
 LOAD_P_STUB_X = 2.5
 DRAIN_STUB_X = 6.9
 VIA = 0.19
 
 
+# The VSSP track keeps 1 um from P10, which would otherwise carry 190 fF more than the other lines
 def p_track_centre(index):
+    if index == VSSP_TRACK:
+        return 8.62
     return P_TRACK_Y0 + index * P_TRACK_PITCH + P_TRACK_W / 2
 
 
-def drain_track_centre(index):
-    return DRAIN_TRACK_Y0 + index * DRAIN_TRACK_PITCH + DRAIN_TRACK_W / 2
+def drain_track_centre(slot):
+    return DRAIN_TRACK_Y0 + slot * DRAIN_TRACK_PITCH + DRAIN_TRACK_W / 2
 
 
-# Neighbouring tracks alternate between two metals, which cuts the side coupling between them
-def p_track_layer(index):
-    return "Metal3" if index % 2 == 0 else "Metal5"
-
-
-def drain_track_layer(index):
-    return "Metal4" if index % 2 == 0 else "Metal5"
+# Neighbouring pulse tracks alternate between Metal3 and Metal5, which cuts the side coupling between them.
+# The metals swap from row to row so that odd and even lines carry the same load.
+def p_track_layer(index, row):
+    if index == VSSP_TRACK:
+        return "Metal3"
+    return "Metal3" if (index + row) % 2 == 0 else "Metal5"
 
 
 class Drawing:
@@ -70,7 +76,6 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.library = db.Library.library_by_name("SG13_dev")
 
     def box(self, cell, layer, x1, y1, x2, y2):
         cell.shapes(self.index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -117,7 +122,6 @@ class Device:
         self.fingers = fingers
         self.pitch = pitch
         self.finger_l = finger_l
-        self.height = width / fingers
 
     def strip(self, index):
         return self.x + 0.15 + index * self.pitch
@@ -152,18 +156,18 @@ def half_stack_cell(drawing):
         drawing.place(cell, device.cell, device.x, device.y)
     drawing.place(cell, drawing.pcell("ptap1", w="9.4u", l="0.36u"), 0.3, 0.2)
 
-    # Source strips down to the tap rail
+    # Take the source strips down to the tap rail
     for x in source.sources():
         drawing.box(cell, "Metal1", x - 0.08, 0.5, x + 0.08, 1.45)
 
-    # Gate bars (VBN, switch gate, VCAS)
+    # Join the gates (VBN, switch gate, VCAS)
     gate_bar(drawing, cell, source, 8.58)
     gate_bar(drawing, cell, switch, 9.30, metal=True)
     gate_bar(drawing, cell, cascode, 16.08)
     drawing.square(cell, "Via1", P_STUB_X, 9.51)
     drawing.box(cell, "Metal2", P_STUB_X - 0.15, 9.36, P_STUB_X + 0.15, 9.66)
 
-    # Tail: source drains to switch sources
+    # Join the source drains to the switch sources (tail)
     drawing.box(cell, "Metal2", 0.45, 1.6, 8.3, 1.9)
     for x in source.drains():
         drawing.strip_via1(cell, x, 1.75)
@@ -172,12 +176,12 @@ def half_stack_cell(drawing):
     for x in switch.sources():
         drawing.strip_via1(cell, x, 10.45)
 
-    # Mid: switch drains to cascode sources
+    # Join the switch drains to the cascode sources (mid)
     drawing.box(cell, "Metal2", 1.1, 13.3, 9.25, 13.6)
     for x in switch.drains() + cascode.sources():
         drawing.strip_via1(cell, x, 13.45)
 
-    # Cascode drains, taken up by a stub drawn in the top cell
+    # Strap the cascode drains for the stub that the top cell draws
     drawing.box(cell, "Metal2", 4.5, 15.0, 8.65, 15.3)
     for x in cascode.drains():
         drawing.strip_via1(cell, x, 15.15)
@@ -194,7 +198,7 @@ def load_cell(drawing):
     drawing.square(cell, "Via1", LOAD_P_STUB_X, 9.51)
     drawing.box(cell, "Metal2", LOAD_P_STUB_X - 0.15, 9.36, LOAD_P_STUB_X + 0.15, 9.66)
 
-    # Every strip to VSSP through a Metal3 stub to the VSSP track
+    # Take every strip to the VSSP track
     drawing.box(cell, "Metal2", 0.3, 12.0, 4.68, 12.3)
     for i in range(load.fingers + 1):
         drawing.strip_via1(cell, load.strip(i), 12.15)
@@ -258,7 +262,7 @@ def main():
     sites = placement()
     check_centroids(sites)
 
-    # Rows from the bottom: two load rows, a dummy row, the array and a dummy row
+    # Stack the rows from the bottom: two load rows, a dummy row, the array and a dummy row
     loads = [pulse for pulse in range(1, 11) for _ in range(9 - count_units(pulse))]
     loads_per_row = (len(loads) + 1) // 2
     kinds = ["load", "load", "dummy"] + ["array"] * ROWS + ["dummy"]
@@ -275,7 +279,7 @@ def main():
     for row_index, kind in enumerate(kinds):
         y0 = row_index * ROW_H
 
-        # Rail and VSSP track, both out to the VSSP trunk
+        # Run the rail and the VSSP track out to the VSSP trunk
         drawing.box(top, "Metal1", 0, y0 + RAIL[0], vssp_x + 2.0, y0 + RAIL[1])
         drawing.square(top, "Via1", vssp_x + 1.0, y0 + sum(RAIL) / 2)
         vssp_y = y0 + p_track_centre(VSSP_TRACK)
@@ -287,12 +291,12 @@ def main():
             for column, pulse in enumerate(row_loads):
                 x0 = column * LOAD_W
                 drawing.place(top, load, x0, y0)
-                pulse_stub(drawing, top, x0 + LOAD_P_STUB_X, y0, pulse - 1)
+                pulse_stub(drawing, top, x0 + LOAD_P_STUB_X, y0, pulse - 1, row_index)
                 devices["loads"] += 1
-            pulse_rows.append(y0)
+            pulse_rows.append((y0, row_index))
             continue
 
-        # VBN and VCAS bars out to their trunks
+        # Run the VBN and VCAS bars out to their trunks
         drawing.box(top, "Metal1", vbn_x, y0 + VBN_BAR[0], array_w, y0 + VBN_BAR[1])
         drawing.square(top, "Via1", vbn_x + 0.3, y0 + sum(VBN_BAR) / 2)
         drawing.box(top, "Metal1", vcas_x, y0 + VCAS_BAR[0], array_w, y0 + VCAS_BAR[1])
@@ -304,40 +308,43 @@ def main():
             drawing.place(top, half, x0, y0)
             site = sites.get((row_index - 3, column - 1)) if kind == "array" else None
             if site is None:
-                pulse_stub(drawing, top, x0 + P_STUB_X, y0, VSSP_TRACK)
+                pulse_stub(drawing, top, x0 + P_STUB_X, y0, VSSP_TRACK, row_index)
                 drain_stub(drawing, top, x0, y0, None)
                 devices["dummies"] += 1
             else:
                 pulse, drain = site[0], site[1]
-                pulse_stub(drawing, top, x0 + P_STUB_X, y0, pulse - 1)
+                pulse_stub(drawing, top, x0 + P_STUB_X, y0, pulse - 1, row_index)
                 drain_stub(drawing, top, x0, y0, drain)
                 devices["half stacks"] += 1
         if kind == "array":
-            pulse_rows.append(y0)
+            pulse_rows.append((y0, row_index))
             drain_rows.append(y0)
 
-    # Pulse tracks in every array and load row, each out to its own trunk
-    for y0 in pulse_rows:
+    # Draw the pulse tracks of every array and load row, and the drain tracks of every array row
+    for y0, row_index in pulse_rows:
         for k in range(10):
             y = y0 + p_track_centre(k)
-            drawing.box(top, p_track_layer(k), pulse_x[k], y - P_TRACK_W / 2, array_w, y + P_TRACK_W / 2)
-            drawing.stack(top, pulse_x[k] + 0.25, y, p_track_layer(k), "Metal4")
+            layer = p_track_layer(k, row_index)
+            drawing.box(top, layer, pulse_x[k], y - P_TRACK_W / 2, array_w, y + P_TRACK_W / 2)
+            drawing.stack(top, pulse_x[k] + 0.25, y, layer, "Metal4")
     for y0 in drain_rows:
         for k in range(len(DRAINS)):
-            y = y0 + drain_track_centre(k)
-            layer = drain_track_layer(k)
-            drawing.box(top, layer, 0, y - DRAIN_TRACK_W / 2, drain_x[k] + 1.4, y + DRAIN_TRACK_W / 2)
-            drawing.stack(top, drain_x[k] + 1.0, y, layer, "TopMetal1")
+            y = y0 + drain_track_centre(DRAIN_SLOTS[DRAINS[k]])
+            drawing.box(top, "Metal5", 0, y - DRAIN_TRACK_W / 2, drain_x[k] + 1.4, y + DRAIN_TRACK_W / 2)
+            drawing.stack(top, drain_x[k] + 1.0, y, "Metal5", "TopMetal1")
+        y = y0 + drain_track_centre(SHIELD_SLOT)
+        drawing.box(top, "Metal5", 0, y - DRAIN_TRACK_W / 2, vssp_x + 2.0, y + DRAIN_TRACK_W / 2)
+        drawing.stack(top, vssp_x + 1.0, y, "Metal5", "Metal2")
 
-    # Trunks and port labels
+    # Draw the trunks and label the ports
     height = len(kinds) * ROW_H
-    low = min(pulse_rows) + p_track_centre(0) - 0.4
-    high = max(pulse_rows) + p_track_centre(9) + 0.4
+    low = min(pulse_rows)[0] + p_track_centre(0) - 0.4
+    high = max(pulse_rows)[0] + p_track_centre(9) + 0.4
     for k in range(10):
         drawing.box(top, "Metal4", pulse_x[k], low, pulse_x[k] + 0.5, high)
         drawing.label(top, "Metal4", f"P{k + 1}", pulse_x[k], high - 1.0, pulse_x[k] + 0.5, high)
     low = min(drain_rows) + drain_track_centre(0) - 1.0
-    high = max(drain_rows) + drain_track_centre(5) + 1.0
+    high = max(drain_rows) + drain_track_centre(6) + 1.0
     for k, name in enumerate(DRAINS):
         drawing.box(top, "TopMetal1", drain_x[k], low, drain_x[k] + 2.0, high)
         drawing.label(top, "TopMetal1", name, drain_x[k], high - 2.0, drain_x[k] + 2.0, high)
@@ -361,14 +368,14 @@ def count_units(pulse):
                if 1 <= pulse - (2 * pa - 2) <= len(GROUP_SIZES))
 
 
-# Switch gate down to its pulse track on Metal2
-def pulse_stub(drawing, top, x, y0, track):
+# Take a switch gate down to its pulse track
+def pulse_stub(drawing, top, x, y0, track, row):
     y = y0 + p_track_centre(track)
     drawing.box(top, "Metal2", x - 0.15, y - 0.145, x + 0.15, y0 + 9.66)
-    drawing.stack(top, x, y, "Metal2", p_track_layer(track))
+    drawing.stack(top, x, y, "Metal2", p_track_layer(track, row))
 
 
-# Cascode drain up or down to its drain track on Metal3, or to VSSP for a dummy
+# Take a cascode drain to its drain track, or a dummy's to the VSSP track
 def drain_stub(drawing, top, x0, y0, track):
     x = x0 + DRAIN_STUB_X
     strap = y0 + 15.15
@@ -376,9 +383,9 @@ def drain_stub(drawing, top, x0, y0, track):
         y = y0 + p_track_centre(VSSP_TRACK)
         drawing.box(top, "Metal3", x - 0.15, y - 0.145, x + 0.15, strap + 0.145)
         return
-    y = y0 + drain_track_centre(track)
+    y = y0 + drain_track_centre(DRAIN_SLOTS[DRAINS[track]])
     drawing.box(top, "Metal3", x - 0.15, min(y, strap) - 0.145, x + 0.15, max(y, strap) + 0.145)
-    drawing.stack(top, x, y, "Metal3", drain_track_layer(track))
+    drawing.stack(top, x, y, "Metal3", "Metal5")
 
 
 if __name__ == "__main__":

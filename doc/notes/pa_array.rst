@@ -3,7 +3,7 @@ PA array and bias
 
 Each PA unit is a stack of three sg13_lv_nmos devices from VSSP to its drain: a current source with its gate on
 VBN, a switch driven by its tap gate, and a cascode with its gate on VCAS. One unit carries a quarter of the main
-pulse amplitude. pa_array holds three PAs of six groups, 54 units in all, and ten dummy units held off around
+pulse amplitude. pa_array holds three PAs of six groups, 54 units in all, and 23 dummy units held off around
 them. Group j of PA k is driven by P(2k-2+j) and holds 1, 3, 5, 5, 3 and 1 units for j = 1 to 6. Odd pulses pull
 the OUTP drain of their PA, even pulses its OUTN drain, so each PA's six group currents can be measured apart.
 The bias mirrors IREF into every unit and derives the starving voltages of the delay line from it.
@@ -26,7 +26,7 @@ Inner nets and names
 --------------------
 
 The units of pa_array are named xpa<k>_group<j>_unit<u>, with u from 1 to the group size, and the dummies
-xdummy1 to xdummy10. Inside a unit, tail is the net between source and switch and mid the net between switch and
+xdummy1 to xdummy23. Inside a unit, tail is the net between source and switch and mid the net between switch and
 cascode. In a bench that places the array as xarray, the mid net of the first unit of PA 2, group 4 is
 v(xarray.xpa2_group4_unit1.mid).
 
@@ -64,3 +64,121 @@ VBN / VCAS, ss_hot                                0.549 / 1.039 V
 Note that the compliance is set by the slope of the output current more than by a knee. At ss_hot the current at
 0.6 V on the drain is 1.3% below its value at 1.2 V. With ideal 125 ps gate pulses and the package, the lowest
 drain at ss_hot came to 0.62 V, so the 9-unit segments lose about 1% of their current at their deepest point.
+
+Layout
+------
+
+The array is drawn by ``layout/pa_array.py``, a KLayout script that places the kit's own PCells (sg13_lv_nmos
+and ptap1) and writes ``build/gds/pa_array.gds``. You build it with ``make layout`` (``make all`` does it too),
+and ``make picture`` renders ``doc/pa_array_layout.png`` from it.
+
+.. image:: ../pa_array_layout.png
+
+Every half stack is one 10 x 17 um cell. The source device sits at the bottom over a substrate tie rail, and the
+switch and the cascode sit side by side above it. The devices are the schematic's: 56 / 0.7 um in 8 fingers,
+24 / 0.13 um in 4 and 24 / 0.25 um in 8. The 108 half stacks fill nine rows of twelve. A dummy half stack closes
+each row at both ends, and a full dummy row lies above and below, so every active half stack has the same
+neighbours. The 46 dummies are ordinary half stacks with the switch gate and the drain on VSSP, which is why the
+schematic holds 23 dummy units. The 36 gate-load devices (48 / 0.13 um, 8 fingers) stand in two rows of 18 below
+the array. The whole block is 183 x 221 um.
+
+Placement
+~~~~~~~~~
+
+Half stack A of every unit is placed at a site of the 9 x 12 array, and half stack B at the site mirrored
+through the array centre. The centroid of every group, every PA and every pulse line is therefore the array
+centre, and a linear gradient in any direction cancels in each of them. The units are taken PA by PA in turn,
+and each PA's groups are spread along its sequence, so every row holds units of all three PAs. The script checks
+the group sizes and the centroids each time it runs and prints the worst offset (zero sites).
+
+Routing
+~~~~~~~
+
+Each row carries the same set of horizontal tracks across its full width:
+
+===================  ==================================================  ==========================
+Net                  Track                                               Joined at
+===================  ==================================================  ==========================
+P1 to P10            over the source devices, 0.24 um wide at 0.5 um     Metal4 trunks, left side
+                     pitch, alternately on Metal3 and Metal5
+VSSP (dummies)       Metal3, 1 um above P10                              Metal2 trunk, right side
+OUTP1 to OUTN3       Metal5 over the switches and cascodes, 0.4 um       TopMetal1 trunks, right
+                     wide at 0.9 um pitch, in the order OUTP1, OUTP2,    side
+                     OUTP3, a VSSP shield, OUTN3, OUTN2, OUTN1
+VBN, VCAS            Metal1 over the gate contacts                       Metal2 trunks, left side
+VSSP (ties)          Metal1 rail over the ptap1 strip                    Metal2 trunk, right side
+===================  ==================================================  ==========================
+
+Every pulse line therefore sees the same wire in every array row and in both load rows, and every drain the same
+wire in every array row, whatever units a row holds. A switch gate reaches its track by a Metal2 stub, and a
+cascode drain reaches its track by a Metal3 stub from its Metal2 strap. The tail and mid nets stay inside the
+cell on Metal2. The two metals of the pulse tracks swap from one row to the next, so that odd and even lines
+carry the same load. The drain order is mirrored about the shield, so that the joined OUTP and OUTN see the same
+wire and lie next to each other only across the shield.
+
+A first cut had all pulse tracks on Metal3 at 0.26 um spacing and the drains on Metal4 in the order OUTP1, OUTN1,
+OUTP2 and so on. It read about 300 fF from each pulse line to the next one, and 181 fF between OUTP1 and OUTN1.
+A second cut with OUTP on Metal4 and OUTN on Metal5 between them left 178 fF between the joined OUTP and OUTN and
+put 52 fF more on OUTP than on OUTN.
+
+Checks and extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/pa_array.toml`` finds no DRC violation in the kit's KLayout deck and matches the layout to
+``spice/pa_array.spice`` with 498 devices and 19 ports. Density and antenna rules are not run on this block.
+The planted fault ``tests/faults/pa_unit_drain_swapped.patch`` takes one OUTN1 half stack to OUTP1, and LVS
+reports it.
+
+The capacitances below are the sums of every extracted capacitor on each net in ``build/extracted/pa_array.spice``
+from ``signoff extract signoff/pa_array.toml pa_array`` (Magic, capacitance only, 6086 fF of wiring in all). The
+joined drains are OUTP1 to OUTP3 and OUTN1 to OUTN3 taken together, as the top level joins them, so that the
+capacitance between drains of one side drops out.
+
+==================  ==============  ============================================================
+Net                 Total (fF)      Largest part
+==================  ==============  ============================================================
+P1, P2              220, 235        to the track two slots away (95 to 97 fF) and to VSSP
+P3 to P8            295 to 303      to the tracks two slots away on both sides (96 to 103 fF)
+P9, P10             241, 238        as P1 and P2
+OUTP1, OUTN1        267, 264        to OUTP2 or OUTN2 (135 and 139 fF)
+OUTP2 to OUTN3      378 to 382      to the neighbouring drains, and for OUTP3 and OUTN3 to the
+                                    shield (149 fF each)
+OUTP joined         468             74 fF of it to OUTN
+OUTN joined         447             74 fF of it to OUTP
+VBN                 1542            to VSSP (1075 fF), mostly the gate bars over the rails
+VCAS                553             to VSSP (350 fF)
+==================  ==============  ============================================================
+
+Note that the joined drains carry about 0.45 pF each on top of the device junctions, where the budget prices
+0.2 pF at 1.3 dB of both peak density and rejection at n = 1.5. The outer pulse lines (P1, P2, P9, P10) are about
+60 fF lighter than the inner ones, because they have a neighbouring pulse track on one side only. A pulse line
+also couples about 100 fF to the line two slots away, which fires 250 ps later.
+
+Array bench
+~~~~~~~~~~~
+
+The array bench (``benches/array.sp``) places the bias and the array, holds the six drains at the supply and
+drives every pulse line in turn with one 0.5 ns pulse through 50 ohm, from 2 us on and 200 ns apart. It integrates each group's
+drain charge over its pulse and compares it with the weights 1, 3, 5, 5, 3 and 1 after a least-squares fit of the
+unit charge. The row weight_error holds the signed worst error of the 18 groups within 1%. The bench also prints
+shared_pulse_spread_pct, the spread of the charge per unit among the groups of different PAs that one pulse
+drives, which is set by the array alone.
+
+``signoff run signoff/pa_array.toml`` gave these figures on the extracted array, with the bias simulated from
+its schematic:
+
+==========  ====================  ===========================
+Corner      weight_error_pct      shared_pulse_spread_pct
+==========  ====================  ===========================
+tt          -1.34                 0.38
+ss_hot      +0.42                 0.42
+ss_cold     -0.70                 0.36
+ff_cold     -1.96                 0.34
+==========  ====================  ===========================
+
+Each corner took about 8 minutes at one thread. The charge per unit rises with the number of units that a pulse
+switches at once. On the schematic at tt, VBN
+rose by 0.9 mV during a one-unit pulse and by 6.5 mV during a nine-unit pulse, and the charge per unit of P5 and
+P6 was 1.3% above that of P1 and P10. The row therefore misses on the schematic as well (-1.42% at tt,
+shared_pulse_spread_pct 0.30%, first pulse at 1.5 us), and it stands in ``signoff/pending``. With 2 ns pulses the error was -1.91% on
+the schematic and -1.94% on the first-cut extracted array at tt, so the layout adds little to it.
