@@ -56,7 +56,11 @@ def merge(devices):
 
 
 def probe_names(merged):
-    """Name the mid and tail nets of one half stack in each group, as the schematic names them."""
+    """Name the mid and tail nets of one half stack in each group by their schematic paths.
+
+    ngspice takes a dot in a net name as it is, so a bench probes these nets by the same path on the schematic and
+    on the extracted array.
+    """
     cascodes = defaultdict(list)
     switches = {}
     for (model, gate, bulk, length, pair), entry in merged.items():
@@ -76,8 +80,8 @@ def probe_names(merged):
                 sys.exit(f"merge_fingers: no half stack of PA {pa}, group {group} on {line} and {drain}")
             mid = found[0][0]
             tail = next(net for net in switches[(line, mid)] if net != mid)
-            names[mid] = f"xpa{pa}_group{group}_unit1_mid_a"
-            names[tail] = f"xpa{pa}_group{group}_unit1_tail_a"
+            names[mid] = f"xpa{pa}_group{group}_unit1.mid_a"
+            names[tail] = f"xpa{pa}_group{group}_unit1.tail_a"
     return names
 
 
