@@ -6,150 +6,164 @@ S {}
 E {}
 T {tap_gate} -140 -520 0 0 0.5 0.5 {}
 C {ipin.sym} -300 -130 0 0 {name=p1 lab=A}
-C {ipin.sym} -300 140 0 0 {name=p2 lab=B}
-C {ipin.sym} -300 200 0 0 {name=p3 lab=EN}
-C {opin.sym} 1880 -130 0 0 {name=p4 lab=P}
+C {ipin.sym} -300 400 0 0 {name=p2 lab=B}
+C {ipin.sym} -300 460 0 0 {name=p3 lab=EN}
+C {opin.sym} 2040 -130 0 0 {name=p4 lab=P}
 C {iopin.sym} -300 -300 0 0 {name=p5 lab=VDDD}
 C {iopin.sym} -300 300 0 0 {name=p6 lab=VSSD}
-N -300 -300 1790 -300 {lab=VDDD}
-N -300 300 1790 300 {lab=VSSD}
-C {lab_pin.sym} -300 200 0 1 {name=l1 lab=EN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MAP l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=MAN l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 80 -200 40 -200 {lab=}
-N 40 -200 40 -60 {lab=}
-N 40 -60 80 -60 {lab=}
-N 120 -170 120 -90 {lab=}
+N -300 -300 1960 -300 {lab=VDDD}
+N -300 300 1960 300 {lab=VSSD}
+C {lab_pin.sym} -300 400 0 1 {name=l1 lab=B}
+C {lab_pin.sym} -300 460 0 1 {name=l2 lab=EN}
+T {Every device is drawn as separate instances (name[n:0]), because the PDK's mismatch model draws one length error of 2 nm for each instance, whatever its width or finger count.} -300 -600 0 0 0.2 0.2 {}
+T {w and ng are per instance. Tap k-1 drives B and tap k drives A, and both pins carry a 6/8 um load.} -300 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MAP[1:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 120 -230 120 -300 {lab=}
+N 120 -200 150 -200 {lab=}
+N 150 -200 150 -300 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=MAN[1:0] l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 120 -60 150 -60 {lab=}
+N 150 -60 150 300 {lab=}
 N 120 -30 120 300 {lab=}
-N 120 -200 130 -200 {lab=}
-N 130 -200 130 -300 {lab=}
-N 120 -60 130 -60 {lab=}
-N 130 -60 130 300 {lab=}
-T {4/4 um at L 0.2 um, the same on A and B, nMOS wide for the rising tap: both taps see one load and one threshold} 40 -260 0 0 0.2 0.2 {}
+N 80 -200 40 -200 {lab=}
+N 40 -200 40 -130 {lab=}
+N 40 -130 40 -60 {lab=}
+N 40 -60 80 -60 {lab=}
+N 120 -170 120 -130 {lab=}
+N 120 -130 120 -90 {lab=}
+T {6/8 um in two instances, the load of MXPB/MXNB, so A and B load a tap alike} 40 -270 0 0 0.2 0.2 {}
 N -300 -130 40 -130 {lab=A}
-N 120 -130 180 -130 {lab=a1}
-C {lab_pin.sym} 180 -130 0 1 {name=l2 lab=a1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 140 0 0 {name=MDP l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MDN l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 580 140 540 140 {lab=}
-N 540 140 540 240 {lab=}
-N 540 240 580 240 {lab=}
-N 620 170 620 190 {lab=ad}
-N 620 190 620 210 {lab=ad}
-C {lab_pin.sym} 620 110 0 0 {name=l3 lab=VDDD}
-C {lab_pin.sym} 620 140 0 0 {name=l4 lab=VDDD}
-C {lab_pin.sym} 620 270 0 0 {name=l5 lab=VSSD}
-C {lab_pin.sym} 620 240 0 0 {name=l6 lab=VSSD}
-C {lab_pin.sym} 540 190 0 1 {name=l7 lab=a1}
-T {dummy on a1, 4/2 um: slows the end edge by about 45 ps, so the unit current lasts one stage (without it 39 ps short at tt)} 660 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 140 0 0 {name=MBP l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 240 0 0 {name=MBN l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 230 140 190 140 {lab=}
-N 190 140 190 240 {lab=}
-N 190 240 230 240 {lab=}
-N -300 140 190 140 {lab=B}
-N 270 170 270 190 {lab=b1}
-N 270 190 270 210 {lab=b1}
-C {lab_pin.sym} 270 110 0 0 {name=l8 lab=VDDD}
-C {lab_pin.sym} 270 140 0 0 {name=l9 lab=VDDD}
-C {lab_pin.sym} 270 270 0 0 {name=l10 lab=VSSD}
-C {lab_pin.sym} 270 240 0 0 {name=l11 lab=VSSD}
-N 270 190 310 190 {lab=b1}
-C {lab_pin.sym} 310 190 0 1 {name=l12 lab=b1}
-T {same as the A inverter} 300 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MB2P l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=MB2N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 380 -200 340 -200 {lab=}
-N 340 -200 340 -60 {lab=}
-N 340 -60 380 -60 {lab=}
-N 420 -170 420 -90 {lab=}
-N 420 -230 420 -300 {lab=}
-N 420 -30 420 300 {lab=}
-N 420 -200 430 -200 {lab=}
-N 430 -200 430 -300 {lab=}
-N 420 -60 430 -60 {lab=}
-N 430 -60 430 300 {lab=}
-T {12/4 um, short L: b2 must rise nearly as fast as a1 falls, or the window shrinks by the difference} 340 -260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 340 -130 0 0 {name=l13 lab=b1}
-N 420 -130 860 -130 {lab=b2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MXPB l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -200 0 0 {name=MXPA l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -200 0 0 {name=MXPE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 920 -230 920 -300 {lab=}
-N 920 -170 920 -130 {lab=}
-N 920 -200 950 -200 {lab=}
-N 950 -200 950 -300 {lab=}
-N 1040 -230 1040 -300 {lab=}
-N 1040 -170 1040 -130 {lab=}
-N 1040 -200 1070 -200 {lab=}
-N 1070 -200 1070 -300 {lab=}
-N 1160 -230 1160 -300 {lab=}
-N 1160 -170 1160 -130 {lab=}
-N 1160 -200 1190 -200 {lab=}
-N 1190 -200 1190 -300 {lab=}
-T {6 um: x rises on the A edge and ends the pulse; EN pull-up static, so small} 1180 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -40 0 0 {name=MXNB l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 80 0 0 {name=MXNA l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MXNE l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 920 -130 920 -70 {lab=x}
-N 920 -10 920 50 {lab=n1}
-N 920 110 920 170 {lab=n2}
-N 920 230 920 300 {lab=}
-N 920 -40 950 -40 {lab=}
-N 950 -40 950 300 {lab=}
-N 920 80 950 80 {lab=}
-N 920 200 950 200 {lab=}
-N 880 -200 860 -200 {lab=b2}
-N 860 -200 860 -40 {lab=b2}
-N 860 -40 880 -40 {lab=b2}
-C {lab_pin.sym} 1000 -200 0 0 {name=l14 lab=a1}
-C {lab_pin.sym} 880 80 0 0 {name=l15 lab=a1}
-C {lab_pin.sym} 1120 -200 0 0 {name=l16 lab=EN}
-C {lab_pin.sym} 880 200 0 0 {name=l17 lab=EN}
-T {b2 on top: the start edge pulls x down through a stack that is already on} 980 -20 0 0 0.2 0.2 {}
-T {8 um, so that the start edge reaches x in about one inverter delay} 980 60 0 0 0.2 0.2 {}
-T {16 um, static, shortens the stack} 980 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -200 0 0 {name=MD1P l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -60 0 0 {name=MD1N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1300 -200 1260 -200 {lab=}
-N 1260 -200 1260 -60 {lab=}
-N 1260 -60 1300 -60 {lab=}
-N 1340 -170 1340 -90 {lab=}
-N 1340 -230 1340 -300 {lab=}
-N 1340 -30 1340 300 {lab=}
-N 1340 -200 1350 -200 {lab=}
-N 1350 -200 1350 -300 {lab=}
-N 1340 -60 1350 -60 {lab=}
-N 1350 -60 1350 300 {lab=}
-T {12/6 um} 1260 -260 0 0 0.2 0.2 {}
-N 920 -130 1260 -130 {lab=x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -200 0 0 {name=MD2P l=0.13u w=48u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 -60 0 0 {name=MD2N l=0.13u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1500 -200 1460 -200 {lab=}
-N 1460 -200 1460 -60 {lab=}
-N 1460 -60 1500 -60 {lab=}
-N 1540 -170 1540 -90 {lab=}
-N 1540 -230 1540 -300 {lab=}
-N 1540 -30 1540 300 {lab=}
-N 1540 -200 1550 -200 {lab=}
-N 1550 -200 1550 -300 {lab=}
-N 1540 -60 1550 -60 {lab=}
-N 1550 -60 1550 300 {lab=}
-T {48/24 um} 1460 -260 0 0 0.2 0.2 {}
-N 1340 -130 1460 -130 {lab=y1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -200 0 0 {name=MD3P l=0.13u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -60 0 0 {name=MD3N l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1700 -200 1660 -200 {lab=}
-N 1660 -200 1660 -60 {lab=}
-N 1660 -60 1700 -60 {lab=}
-N 1740 -170 1740 -90 {lab=}
-N 1740 -230 1740 -300 {lab=}
-N 1740 -30 1740 300 {lab=}
-N 1740 -200 1750 -200 {lab=}
-N 1750 -200 1750 -300 {lab=}
-N 1740 -60 1750 -60 {lab=}
-N 1750 -60 1750 300 {lab=}
-T {200/100 um, 5 um fingers: edges near 40 ps into nine switch gates (0.9 pF)} 1660 -260 0 0 0.2 0.2 {}
-N 1540 -130 1660 -130 {lab=y2}
-N 1740 -130 1880 -130 {lab=P}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MXPA[1:0] l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 520 -230 520 -300 {lab=}
+N 520 -200 550 -200 {lab=}
+N 550 -200 550 -300 {lab=}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -200 0 0 {name=MXPB[1:0] l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 660 -230 660 -300 {lab=}
+N 660 -200 690 -200 {lab=}
+N 690 -200 690 -300 {lab=}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=MXPE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 800 -230 800 -300 {lab=}
+N 800 -200 830 -200 {lab=}
+N 830 -200 830 -300 {lab=}
+T {MXPA 9 um sets the width: x rises on a1 and ends the pulse (6 um: +32 ps, 10 um: +15 ps at tt)} 400 -420 0 0 0.2 0.2 {}
+T {MXPB 6 um for the B load only, MXPE 1 um holds x high while EN is low} 400 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -40 0 0 {name=MXNB[1:0] l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 520 -40 550 -40 {lab=}
+N 550 -40 550 300 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 80 0 0 {name=MXNA[1:0] l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 520 80 550 80 {lab=}
+N 550 80 550 300 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MXNE[1:0] l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 520 200 550 200 {lab=}
+N 550 200 550 300 {lab=}
+N 520 -10 520 50 {lab=n1}
+N 520 110 520 170 {lab=n2}
+N 520 230 520 300 {lab=}
+T {B on top: the start edge pulls x down through a stack that is already on} 600 -20 0 0 0.2 0.2 {}
+T {8 um, as MXNB} 600 60 0 0 0.2 0.2 {}
+T {16 um, static, shortens the stack} 600 180 0 0 0.2 0.2 {}
+N 120 -130 300 -130 {lab=}
+N 300 -130 300 -200 {lab=a1}
+N 300 -200 480 -200 {lab=a1}
+N 300 -130 300 80 {lab=a1}
+N 300 80 480 80 {lab=a1}
+C {lab_pin.sym} 620 -200 0 0 {name=l3 lab=B}
+C {lab_pin.sym} 480 -40 0 0 {name=l4 lab=B}
+C {lab_pin.sym} 760 -200 0 0 {name=l5 lab=EN}
+C {lab_pin.sym} 480 200 0 0 {name=l6 lab=EN}
+N 520 -170 520 -130 {lab=x}
+N 520 -130 520 -70 {lab=x}
+N 520 -130 660 -130 {lab=x}
+N 660 -170 660 -130 {lab=x}
+N 660 -130 800 -130 {lab=x}
+N 800 -170 800 -130 {lab=x}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MD1P[1:0] l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1020 -230 1020 -300 {lab=}
+N 1020 -200 1050 -200 {lab=}
+N 1050 -200 1050 -300 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 0 {name=MD1N l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1020 -60 1050 -60 {lab=}
+N 1050 -60 1050 300 {lab=}
+N 1020 -30 1020 300 {lab=}
+N 980 -200 940 -200 {lab=}
+N 940 -200 940 -130 {lab=}
+N 940 -130 940 -60 {lab=}
+N 940 -60 980 -60 {lab=}
+N 1020 -170 1020 -130 {lab=}
+N 1020 -130 1020 -90 {lab=}
+T {8/4 um, x sees a light load} 940 -270 0 0 0.2 0.2 {}
+N 800 -130 940 -130 {lab=x}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MD2P[2:0] l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1220 -230 1220 -300 {lab=}
+N 1220 -200 1250 -200 {lab=}
+N 1250 -200 1250 -300 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -60 0 0 {name=MD2N[1:0] l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1220 -60 1250 -60 {lab=}
+N 1250 -60 1250 300 {lab=}
+N 1220 -30 1220 300 {lab=}
+N 1180 -200 1140 -200 {lab=}
+N 1140 -200 1140 -130 {lab=}
+N 1140 -130 1140 -60 {lab=}
+N 1140 -60 1180 -60 {lab=}
+N 1220 -170 1220 -130 {lab=}
+N 1220 -130 1220 -90 {lab=}
+T {18/9 um} 1140 -270 0 0 0.2 0.2 {}
+N 1020 -130 1140 -130 {lab=y1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MD3P[4:0] l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1420 -230 1420 -300 {lab=}
+N 1420 -200 1450 -200 {lab=}
+N 1450 -200 1450 -300 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -60 0 0 {name=MD3N[2:0] l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1420 -60 1450 -60 {lab=}
+N 1450 -60 1450 300 {lab=}
+N 1420 -30 1420 300 {lab=}
+N 1380 -200 1340 -200 {lab=}
+N 1340 -200 1340 -130 {lab=}
+N 1340 -130 1340 -60 {lab=}
+N 1340 -60 1380 -60 {lab=}
+N 1420 -170 1420 -130 {lab=}
+N 1420 -130 1420 -90 {lab=}
+T {40/21 um} 1340 -270 0 0 0.2 0.2 {}
+N 1220 -130 1340 -130 {lab=y2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MD4P[9:0] l=0.13u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1620 -230 1620 -300 {lab=}
+N 1620 -200 1650 -200 {lab=}
+N 1650 -200 1650 -300 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -60 0 0 {name=MD4N[4:0] l=0.13u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1620 -60 1650 -60 {lab=}
+N 1650 -60 1650 300 {lab=}
+N 1620 -30 1620 300 {lab=}
+N 1580 -200 1540 -200 {lab=}
+N 1540 -200 1540 -130 {lab=}
+N 1540 -130 1540 -60 {lab=}
+N 1540 -60 1580 -60 {lab=}
+N 1620 -170 1620 -130 {lab=}
+N 1620 -130 1620 -90 {lab=}
+T {90/45 um} 1540 -270 0 0 0.2 0.2 {}
+N 1420 -130 1540 -130 {lab=y3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MD5P[19:0] l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1820 -230 1820 -300 {lab=}
+N 1820 -200 1850 -200 {lab=}
+N 1850 -200 1850 -300 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -60 0 0 {name=MD5N[9:0] l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1820 -60 1850 -60 {lab=}
+N 1850 -60 1850 300 {lab=}
+N 1820 -30 1820 300 {lab=}
+N 1780 -200 1740 -200 {lab=}
+N 1740 -200 1740 -130 {lab=}
+N 1740 -130 1740 -60 {lab=}
+N 1740 -60 1780 -60 {lab=}
+N 1820 -170 1820 -130 {lab=}
+N 1820 -130 1820 -90 {lab=}
+T {200/100 um, 5 um fingers into 0.95 pF} 1740 -270 0 0 0.2 0.2 {}
+N 1620 -130 1740 -130 {lab=y4}
+N 1820 -130 2040 -130 {lab=P}
+T {Five stages at a fanout near 2.2 keep every edge short at ss_hot. Three stages at a fanout of 4 took 75 to 90 ps a stage there and swallowed the pulse.} 1000 -460 0 0 0.2 0.2 {}
+C {lab_wire.sym} 200 -130 0 0 {name=l7 lab=a1}
+C {lab_wire.sym} 590 -130 0 0 {name=l8 lab=x}
+C {lab_wire.sym} 520 20 0 0 {name=l9 lab=n1}
+C {lab_wire.sym} 520 140 0 0 {name=l10 lab=n2}
+C {lab_wire.sym} 1080 -130 0 0 {name=l11 lab=y1}
+C {lab_wire.sym} 1280 -130 0 0 {name=l12 lab=y2}
+C {lab_wire.sym} 1480 -130 0 0 {name=l13 lab=y3}
+C {lab_wire.sym} 1680 -130 0 0 {name=l14 lab=y4}
