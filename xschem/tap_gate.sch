@@ -16,12 +16,12 @@ N -300 300 1960 300 {lab=VSSD}
 C {lab_pin.sym} -300 400 0 1 {name=l1 lab=B}
 C {lab_pin.sym} -300 460 0 1 {name=l2 lab=EN}
 T {Every device is drawn as separate instances (name[n:0]), because the PDK's mismatch model draws one length error of 2 nm for each instance, whatever its width or finger count.} -300 -600 0 0 0.2 0.2 {}
-T {w and ng are per instance. Tap k-1 drives B and tap k drives A, and both pins carry a 6/8 um load.} -300 -570 0 0 0.2 0.2 {}
+T {w and ng are per instance. Tap k-1 drives B and tap k drives A.} -300 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MAP[1:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 120 -230 120 -300 {lab=}
 N 120 -200 150 -200 {lab=}
 N 150 -200 150 -300 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=MAN[1:0] l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=MAN[1:0] l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 -60 150 -60 {lab=}
 N 150 -60 150 300 {lab=}
 N 120 -30 120 300 {lab=}
@@ -31,7 +31,7 @@ N 40 -130 40 -60 {lab=}
 N 40 -60 80 -60 {lab=}
 N 120 -170 120 -130 {lab=}
 N 120 -130 120 -90 {lab=}
-T {6/8 um in two instances, the load of MXPB/MXNB, so A and B load a tap alike} 40 -270 0 0 0.2 0.2 {}
+T {6/10 um in two instances: the nMOS is wider than MXNB so that a1 falls sooner, which centres the unit-current width over the corners (-14 ps at ss_cold, +14 ps at ff_cold); each tap drives one A and one B pin, so every tap sees the same load} 40 -270 0 0 0.2 0.2 {}
 N -300 -130 40 -130 {lab=A}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MXPA[1:0] l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 520 -230 520 -300 {lab=}
