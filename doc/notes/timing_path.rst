@@ -37,21 +37,14 @@ Sizes
    * - C0 to C4
      - 2.3 x 2.3 um units, binary
      - About 2.2 ps a code a stage at tt
-   * - MAP/MAN, MBP/MBN (tap_gate)
-     - 4/4 um at L 0.2 um
-     - Equal load and threshold on both taps, no minimum length at the tap
-   * - MB2P/MB2N
-     - 12/4 um
-     - b2 must rise nearly as fast as a1 falls
-   * - MDP/MDN
-     - 4/2 um dummy on a1
-     - Sets the mean width of the unit current to one stage
-   * - NAND and drivers
-     - as drawn
-     - Unchanged drive into nine switch gates; PA switch size unchanged
+   * - tap_gate
+     - listed under Tap gates and drivers
+     - each device has its own reason there
 
 Results
 -------
+
+The line bench figures below were taken with the earlier tap gate (two inversions on B and a loaded a1).
 
 Line bench at tt, code 12 (schematic, no mismatch), run with
 ``signoff sim signoff/uwb_pulser.toml line_mismatch --corner tt --samples 0 -j 3``:
@@ -130,3 +123,206 @@ In the first tap gate for rising taps, the A path had one inversion and the B pa
 after its tap, so x was low for only a few tens of ps and P reached 0.37 V. Widening b2's pMOS and the input
 nMOS devices gave a full pulse with the unit current 39 ps short of a stage, and the dummy inverter on a1 brings
 it to 11 ps short.
+
+Tap gates and drivers
+---------------------
+
+Tap gate k asserts P_k from the rise of tap k-1 (pin B) to the rise of tap k (pin A) while EN is high. B drives
+the NAND3 directly and A drives it through one inverter (a1). The pulse starts when B pulls x down through a
+stack that a1 and EN already hold on, and it ends when a1 falls and MXPA pulls x up. Five inverters then drive
+the P line, which carries nine switch gates (about 0.9 pF) and about 50 fF of wire. A start edge passes six
+stages after its tap and a stop edge seven. Odd and even gates are the same cell and every tap rises, so odd and
+even segments are built by the same devices in the same order.
+
+MXPA sets the width of the unit-current segment. A stronger MXPA ends the pulse earlier: in scratch runs of the
+same bench at tt, 6 um read +32 ps and 10 um +15 ps.
+
+Both pins load a tap alike. The A inverter (MAP, MAN) and the B devices (MXPB, MXNB) are 6 um of pMOS and 8 um
+of nMOS at L = 0.13 um. Each tap drives the A pin of one gate and the B pin of the next, and the dummy gates xg0
+and xg11 of delay_line give taps 0 and 10 the same pair.
+
+Every device is drawn as separate instances (xschem vector names such as MD5P[19:0], with w and ng given per
+instance). The PDK's mismatch model gives each instance its own length error of 2 nm and width error of 4 nm
+(one sigma), whatever its width, and neither m nor ng averages them. At L = 0.13 um a single wide device
+therefore carries about 1.5% of length error. Splitting a device into n instances divides that term by the square
+root of n and leaves the threshold mismatch as it was. Instances keep two or more fingers where the device
+allows, because one instance a finger adds drain diffusion. The nets between instances carry wire labels (a1, x,
+n1, n2, y1 to y4), because xschem would otherwise netlist the net between two vector instances as a bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Total W/L (um)
+     - Instances
+     - Reason
+   * - MAP, MAN
+     - 6/0.13, 8/0.13
+     - 2, 2
+     - Same load on A as MXPB and MXNB put on B
+   * - MXPB, MXNB
+     - 6/0.13, 8/0.13
+     - 2, 2
+     - B reads the tap directly, so the start edge passes one stage less
+   * - MXPA
+     - 9/0.13
+     - 2
+     - Sets the segment width (see above)
+   * - MXNA, MXNE
+     - 8/0.13, 16/0.13
+     - 2, 2
+     - MXNA as MXNB, MXNE static and wide to shorten the stack
+   * - MXPE
+     - 1/0.13
+     - 1
+     - Holds x high while EN is low, static
+   * - MD1P, MD1N
+     - 8/0.13, 4/0.13
+     - 2, 1
+     - Light load on x
+   * - MD2P, MD2N
+     - 18/0.13, 9/0.13
+     - 3, 2
+     - Fanout near 2.2 a stage
+   * - MD3P, MD3N
+     - 40/0.13, 21/0.13
+     - 5, 3
+     - Fanout near 2.2 a stage
+   * - MD4P, MD4N
+     - 90/0.13, 45/0.13
+     - 10, 5
+     - Fanout near 2.2 a stage
+   * - MD5P, MD5N
+     - 200/0.13, 100/0.13
+     - 20, 10
+     - 5 um fingers into nine switch gates, as before
+
+The PA switch and the gate-load dummies in pa_array are unchanged.
+
+Results at the corners
+~~~~~~~~~~~~~~~~~~~~~~
+
+The testbench ``benches/tap_gates.py`` drives the ten tap gates and the two dummy gates from ideal taps, 125 ps
+apart, each a ramp from 0 to VDD in 30 ps at tt, 45 ps at ss and 25 ps at ff. It loads them with pa_array, the
+bias block fed 100 uA, 50 fF of wire on each P line and each drain on the supply through 20 ohm, and it measures
+the segments with uwb_measure.segments as line_mismatch does. The P edges are those of P5, and the current edges
+those of segment 5 on outp2, both from 10 to 90%. You can run it after ``make all``.
+
+Without mismatch, run with ``python3 benches/tap_gates.py --corners tt,ss_hot,ss_cold,ff_cold``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - width_error_ps
+     - width_odd_even_ps
+     - edge_sigma_ps
+     - P rise, fall (ps)
+     - Current on, off (ps)
+   * - tt
+     - +15.84
+     - -0.04
+     - 0.93
+     - 39.2, 29.6
+     - 10.6, 49.7
+   * - ss_hot
+     - -20.08
+     - -0.13
+     - 0.52
+     - 60.8, 45.2
+     - 17.4, 65.3
+   * - ss_cold
+     - -24.00
+     - -0.07
+     - 0.60
+     - 58.1, 42.1
+     - 15.8, 59.9
+   * - ff_cold
+     - +18.78
+     - +0.00
+     - 0.81
+     - 26.9, 21.4
+     - 11.8, 39.2
+
+The edge sigma is not zero without mismatch. The start edges lie within 0.3 ps of one another, but the stop edges
+follow the weight of the segment and of its neighbour by up to 3 ps, and this pattern comes from the PA rather
+than from the gate. With the earlier gate it read 0.86 ps at tt, and 0.76 ps with whole pa_unit instances in
+place of the gate-load dummies, where the stop edge of segment 1 was 2 ps late and that of segment 10 1.6 ps
+early.
+
+Mismatch
+~~~~~~~~
+
+With 30 samples at tt, run with ``python3 benches/tap_gates.py --corners tt --seeds 1-30``. The earlier gate was
+run on the same testbench as a scratch copy with the netlist of the earlier xschem/tap_gate.sch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Earlier gate
+     - This gate
+   * - edge_sigma_ps, median (range)
+     - 2.87 (1.90 to 4.20)
+     - 1.54 (0.91 to 2.33)
+   * - width_odd_even_ps, range
+     - -2.04 to +7.77
+     - -1.68 to +2.48
+   * - width_error_ps, range
+     - -14.47 to -9.01
+     - +14.55 to +16.52
+   * - Sigma of each start edge over the samples
+     - 1.8 to 2.6 ps
+     - 0.89 to 1.27 ps
+   * - Sigma of each stop edge over the samples
+     - 2.5 to 3.3 ps
+     - 0.78 to 1.42 ps
+
+The sigma of each edge over the samples leaves out the pattern that every sample shares, so it is the mismatch
+term alone. It is about 1.1 ps, against the 0.5 ps that the budget allows for every source after the taps. The
+front devices (MAP, MAN, MXPA, MXPB, MXNB, MXNA) are split into two instances only, at L = 0.13 um, while the
+drivers use up to 20, so the front is the likely main term. This gate was not run with mismatch in the front
+alone. Longer channels or more instances in the front are the next step, and both add load on the taps.
+
+On the whole line (``signoff sim signoff/uwb_pulser.toml line_mismatch --corner tt --samples 0``, code 12, no
+mismatch) the new gate reads a line rejection of -45.35 dBc, a drain rejection of -44.43 dBc, width_error_ps
++14.69, width_odd_even_ps +0.38 and edge_sigma_ps 0.81. The ten stages take 1.2891 ns, against 1.2442 ns with the
+earlier gate, because each pin now puts 6/8 um at L = 0.13 um on its tap instead of 4/4 um at L = 0.2 um.
+
+With 30 samples of the whole line (``signoff sim signoff/uwb_pulser.toml line_mismatch --corner tt --samples 30
+-j 3``) no sample misses -35 dBc. The line rejection reads -38.3 dBc median and -35.26 dBc worst (sample 26),
+against 16 misses with the earlier gate. The samples read an edge sigma of 1.01 to 1.95 ps (median 1.43 ps), odd
+against even widths from -3.19 to +2.96 ps and width_error_ps from +13.1 to +16.2 ps. These figures include the
+line's own stage mismatch (median 0.53%).
+
+Unmet
+~~~~~
+
+The mean segment width does not stay within 15 ps at every corner. It spans 43 ps, from -24 ps at ss_cold to
++19 ps at ff_cold, against a window of 30 ps. Two terms set the spread. At ss the drivers shorten the pulse
+(x is low for 155 ps at ss_hot and P is high for 130 ps, against 144 and 142 ps at tt), and the PA turns P into a
+current 25 ps shorter than P at ss_hot, 1 ps shorter at tt and 6.5 ps longer at ff_cold, because the switch turns
+on only above the discharged tail and P is slower at ss. Sharper P edges at ss would cut both terms, at a cost in
+driver power. MXPA is set so that the corners sit about evenly around zero.
+
+The whole line with the new gate, the pulser and the power of the tap drivers were not run on this cut.
+
+Failures met
+~~~~~~~~~~~~
+
+The earlier gate delayed the stop edge with a dummy inverter on a1, which slowed the a1 edge that MXPA reads, so
+the threshold mismatch of MXPA became picoseconds. With mismatch in the front devices alone (six samples at tt),
+the stop edges read 1.2 to 2.6 ps of sigma and the start edges 0.3 to 1.2 ps. With mismatch in the three driver
+stages alone, every edge read 0.4 to 2.5 ps, because each of those single instances at L = 0.13 um carried its
+own length error.
+
+Splitting every finger into its own instance (ng = 1) added drain diffusion, slowed x and the drivers, and left P
+short of full swing at tt.
+
+Three inversions on A with sharp edges (and two on B) made the segments 32 to 48 ps too wide at tt, and resizing
+the extra inverters did not bring them back, because each stage adds about 24 ps.
+
+With B on the NAND and the three-stage driver of the earlier gate, P never reached half rail at ss_hot. The
+stages after x took 75 to 90 ps each there (fanout about 4) and swallowed the 150 ps low pulse on x. Larger first
+stages (24/12 and 96/48 um) did not help. Five stages at a fanout near 2.2 pass the pulse at every corner. The
+earlier gate has the same three-stage driver and was not run at ss_hot.
