@@ -305,7 +305,11 @@ current 25 ps shorter than P at ss_hot, 1 ps shorter at tt and 6.5 ps longer at 
 on only above the discharged tail and P is slower at ss. Sharper P edges at ss would cut both terms, at a cost in
 driver power. MXPA is set so that the corners sit about evenly around zero.
 
-The whole line with the new gate, the pulser and the power of the tap drivers were not run on this cut.
+The mismatch of each edge after the taps is about 1.1 ps against 0.5 ps, and odd against even widths spread to
+about 3 ps on the whole line with mismatch, against 1 ps.
+
+The heavier tap load makes the line about 3.6% slower at code 12, which moves every calibrated code. The line bench
+at ss and ff, calibration, the pulser and the power of the tap drivers were not run with this gate.
 
 Failures met
 ~~~~~~~~~~~~
