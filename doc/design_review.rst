@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the generator was reviewed before design work by reviewers who worked concrete cases through it.
-A second set of cases, found by reading the plan and the specification, came later. This table keeps every
+A second set of cases, found by reading the plan and the specification, came later. The cases T1 to T11 come
+from the review of the first transistor cut and of the revised plan that followed it. This table keeps every
 finding, its failing case, how severe it is, the fix, and the test or run that covers it. Where the covering run
 is not built yet, the table says so, and the item is listed in ``signoff/pending``.
 
@@ -121,3 +122,76 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
      - High
      - A binding project row holds device_vmax_v to 1.32 V at every corner.
      - Project row device_voltage, bench pulser.
+   * - T1
+     - Each starved node was read on its slow ramp by three small inverters, the next stage and two tap gates.
+       Line mismatch at tt: 24 of 30 samples missed -35 dBc, with a stage sigma near 1.3%.
+     - High
+     - The delay cell is one starved pull-down read once by its restoring inverter, whose tap alone feeds the
+       next cell, both tap gates and the tap 10 buffer. The starving stack is two 80/0.5 um devices. Every tap
+       gate device is split into instances against the kit's per-instance length error.
+     - Bench line_mismatch, 30 samples at tt, row line_rejection; it prints stage_sigma_pct and edge_sigma_ps.
+   * - T2
+     - The P pulses were 57 to 73 ps wider than a stage, so the current segments overlapped, and the pulser read
+       -35.6 dBc at ss_cold and a 3.742 GHz centre at ss_hot.
+     - High
+     - The tap gate ends its pulse on a sharp A inverter, and five driver stages at a fanout near 2.2 keep the
+       P edges short at ss_hot. MXPA and MAN set the unit-current width, not the P width, to a stage.
+     - Project row segment_width (line_mismatch, every corner); rows rejection and centre_frequency (pulser, every
+       corner).
+   * - T3
+     - The search ended on code 31 at ff_cold with the taps 0.4% short, and on code 6 at ss.
+     - Medium
+     - The switch of the cell is 40 um, so the stack and not the switch sets the current, and the restoring
+       inverter trips high. The bank is sized so that the search ends a few codes inside it at every corner.
+     - Bench calibration at every corner (rows calibration_error, trim_step, trim_monotonic); the crossing runs
+       in the note on crossings.
+   * - T4
+     - The peak density sat 0.6 dB above -49 dBm/MHz at tt and ss_hot, and the drain headroom was 52 mV at
+       ss_cold, with no room for extraction.
+     - Medium
+     - Balun ratio 2.4, two pads of two wires on each drain, a unit current of 17 times IREF and VCAS fed with
+       80 uA; the note on the output stage gives the runs.
+     - Rows peak_density and drain_headroom (pulser on the extracted array, every corner).
+   * - T5
+     - device_voltage read 1.3198 V at ff_cold, and the bench did not say which device or voltage set it.
+     - Medium
+     - The pulser prints the device and the voltage, or the rail, that sets device_vmax_v.
+     - Row device_voltage (pulser, every corner); the run log names the device.
+   * - T6
+     - The untrimmed run reached 1.34 V on a PA device at ss_cold, and no row held it.
+     - Medium
+     - Project row untrimmed_device_voltage holds the override state at every corner.
+     - Row untrimmed_device_voltage (bench untrimmed).
+   * - T7
+     - Bench line_mismatch placed ideal currents at the P edges, so it could not see the overlap or the switches'
+       own timing.
+     - Medium
+     - The bench places the PA array on the P lines and reads the segment edges from the six drain currents.
+     - Bench line_mismatch prints line_rejection_dbc, drain_rejection_dbc and the edge and width figures.
+   * - T8
+     - Odd segments all have one sign, so odd segments 15 ps wider than even ones read -27.5 dBc, while the width
+       allocation was run only as a uniform overlap.
+     - High
+     - Every tap rises on launch and odd and even tap gates are one design with equal tap loads. The budget
+       carries the odd against even width term.
+     - Project row odd_even_width (line_mismatch, every corner); the error budget document. A planted fault
+       (even tap wire loads typed as 50 fF) must fail that row.
+   * - T9
+     - The budget held -36.4 dBc at 99% only with the taps on scale, while the search ends up to 4% short.
+     - Medium
+     - The budget runs at 4% short with 0.5 ps an independent edge.
+     - The error budget document.
+   * - T10
+     - Extraction adds drain capacitance, which lowers the 4 GHz transfer and not the 1.3 GHz one, and the budget
+       had no term for it.
+     - High
+     - The balun ratio was chosen where the transfer no longer falls with drain capacitance (2.4), and the budget
+       carries a 0.5 dB package term.
+     - Rows rejection and peak_density on the extracted array at every corner; the error budget document.
+   * - T11
+     - The tap drivers' burst rang the on-die VDDD above the supply after the pulse at ff_cold, and the device
+       voltage figure read PA devices only.
+     - Medium
+     - Each supply bank is fed through an rppd past critical damping, and device_vmax_v includes the on-die rail
+       peaks.
+     - Row device_voltage at ff_cold; the run log prints each rail's peak.

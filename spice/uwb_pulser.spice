@@ -25,7 +25,8 @@ xpd TAP10 REFD CAL_EN EARLY VDDL VSSL phase_detector
 * power amplifier, its three drain pairs joined here
 xpa P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 VBN VCAS OUTP OUTN OUTP OUTN OUTP OUTN VSSP pa_array
 
-* estimated wire loads: pulse lines, 250 um from the tap gates across the array
+* estimated wire loads: pulse lines from the tap gates to the edge of the array, whose own wiring the array's
+* extraction holds
 cwp1 P1 VSSD 50f
 cwp2 P2 VSSD 50f
 cwp3 P3 VSSD 50f

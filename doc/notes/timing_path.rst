@@ -3,15 +3,14 @@ Timing path: delay cell, tap gates and drivers
 
 Every tap of the line rises on launch. A delay cell holds one starved node, S, which a weak reset pMOS keeps
 at VDDL between launches. When the cell's input rises, the switch MSW connects S to a starving stack of two
-86/0.5 um nMOS devices biased from VSTN, and the stack discharges S together with the trim bank. S is read
+80/0.5 um nMOS devices biased from VSTN, and the stack discharges S together with the trim bank. S is read
 once, by the restoring inverter MPO/MNO, whose output is the tap. That tap feeds the next cell, the two tap
-gates and, at tap 10, the tap 10 buffer. A small pull-down (MFB, gated by the input through MFE) takes S the
-rest of the way once the tap starts to rise, so the tap edge stays sharp. VSTP is no longer used by the cell,
-and the port stays so that the delay_line port list is unchanged.
+gates and, at tap 10, the tap 10 buffer. VSTP is no longer used by the cell, and the port stays so that the
+delay_line port list is unchanged.
 
-The launch buffer and the tap 10 buffer are now two kit inverters each. The REF replica in uwb_pulser is the
-same two inverters, one launch stage with the two dummy tap-gate loads, one more cell and the two-inverter
-output buffer. The calibration sweep measures the rising crossings of q0 and q10.
+The launch buffer and the tap 10 buffer are two kit inverters each. The REF replica in uwb_pulser is the same
+two inverters, one launch stage with the two dummy tap-gate loads, one more cell and the two-inverter output
+buffer. The calibration sweep measures the rising crossings of q0 and q10.
 
 Sizes
 -----
@@ -23,106 +22,70 @@ Sizes
      - Size
      - Reason
    * - MST1, MST2 (delay_cell)
-     - 86/0.5 um, two in series
-     - Same L as the VSTN diode, about 1.7 mA, 86 um2 each for the stage sigma
+     - 80/0.5 um, two in series
+     - Same L as the VSTN diode, 40 times its 40 uA, 80 um2 each for the stage sigma
    * - MSW
-     - 16/0.13 um
-     - Keeps X high enough for the stack to stay near saturation
+     - 40/0.13 um
+     - About 0.1 V at the starving current, so the stack and not the switch sets the current
    * - MPR
      - 1.5/0.13 um
      - Reset only, weak so that its crowbar on the launch edge is small
    * - MPO, MNO
-     - 32/0.2 um, 6/0.2 um
+     - 48/0.2 um, 3/0.2 um
      - Tap edge, trips high so that the stack is still saturated when the tap moves
-   * - C0 to C4
-     - 2.3 x 2.3 um units, binary
-     - About 2.2 ps a code a stage at tt
+   * - C0 to C4, MT0 to MT4
+     - 2.49 x 2.49 um units, binary, 1 um switches
+     - A step of 3.0% at ss_hot, where the search ends lowest
+   * - M5, M6 (bias)
+     - 8/0.5 um
+     - The 40 uA mirror that feeds the VSTN diode stays saturated at ss_hot
    * - tap_gate
      - listed under Tap gates and drivers
      - each device has its own reason there
 
-Results
--------
+Trim range
+----------
 
-The line bench figures below were taken with the earlier tap gate (two inversions on B and a loaded a1).
+The search must end a few codes inside the bank at every corner. The calibration bench sweeps every code and
+then runs the search in d_cosim (``signoff sim signoff/uwb_pulser.toml calibration --corner CORNER``). With the
+tap gate of the first redraw, the sweep read:
 
-Line bench at tt, code 12 (schematic, no mismatch), run with
-``signoff sim signoff/uwb_pulser.toml line_mismatch --corner tt --samples 0 -j 3``:
+==========  ===============  ================  =========
+Corner      Code 0, ns       Code 31, ns       Best code
+==========  ===============  ================  =========
+tt          0.7657           1.7139            16
+ss_hot      1.0627           2.2511            5
+ff_cold     0.6002           1.3723            26
+==========  ===============  ================  =========
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - ten_stage_delay_ns
-     - 1.2442
-   * - line_rejection_dbc
-     - -47.19
-   * - drain_rejection_dbc
-     - -46.33
-   * - stage_sigma_pct
-     - 0.20
-   * - edge_sigma_ps
-     - 1.13
-   * - width_error_ps
-     - -10.8
-   * - width_odd_even_ps
-     - 0.44
-
-Ten-stage delay of a chain of twelve cells with the tap loads and an ideal 100 uA reference (scratch deck, an
-earlier tap-gate input size, so about 4% faster than the line bench at tt):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code 0
-     - Code 31
-   * - tt
-     - 0.936 ns
-     - 1.610 ns
-   * - ss_hot
-     - 1.369 ns
-     - 2.375 ns
-   * - ss_cold
-     - 1.267 ns
-     - 2.261 ns
-   * - ff_cold
-     - 0.692 ns
-     - 1.230 ns
-
-With mismatch, 30 samples at tt and code 12 (``signoff sim signoff/uwb_pulser.toml line_mismatch --corner tt
---samples 30 -j 3``), 16 of 30 samples miss -35 dBc (median -34.7 dBc, worst -29.1 dBc). The samples read a stage sigma of 0.33 to 0.77% (median
-about 0.5%), an edge sigma of 1.8 to 4.0 ps (median about 2.7 ps) and odd against even widths from -4.2 to
-+5.7 ps, with the mean width from 15.4 to 5.7 ps short of a stage. The edge sigma after the line is the largest term. The NAND and the three driver stages are still at
-L = 0.13 um, and they must be lengthened or split before this row can pass.
-
-Unmet
------
-
-The corner spread is not fixed. At code 0 the line spreads 1.98 to 1 from ff_cold to ss_hot, while the bank
-spans only 1.7 to 1. Expect the search to end on code 0 at ss_hot with the taps about 10% long, and on code 31
-at ff_cold with the taps about 1.6% short. The calibration bench, the crossings and the line bench at ss_hot, ss_cold
-and ff_cold were not run on this cut.
+The search ended on codes 15, 5 and 25, with steps of 2.58%, 3.01% and 1.98% at the chosen code. The present
+tap gate loads each tap more and moves every code down by about three, which the results table of the README
+gives per corner.
 
 Failures met
 ------------
 
-A single restoring inverter with a slow edge was tried first. S had to fall near 0.3 V before the tap moved, so
-the stack was in triode for most of the ramp, and the next switch limited the current while its gate was still
-rising. The delay then followed the inverters and not the starving current. Raising the inverter's trip point
-and adding the gated pull-down helped with the edges, but did not change the spread.
+The first cell of this form had a 16 um switch and a restoring inverter that tripped near 0.3 V. With S that low,
+the stack sat in triode and the switch's drop set the current, so the line spread 1.98 to 1 at code 0 from
+ff_cold to ss_hot while the bank spanned 1.7 to 1. A 40 um switch and a stronger pMOS (48 um against 3 um of
+nMOS) took the spread at code 0 to 1.76, and a bank 1.2 times larger in capacitance, re-centred by the stack
+width, fits both ends with the steps under 3.3%. Widening the bias mirror from 2 um to 8 um moved the spread by
+under 1%, so the mirror was not the cause.
+
+A gated pull-down (3 um, on while the input is high) sharpened the tap but made a regenerative loop on S. During
+the bias start-up, with VSTN near 0.2 V, S of the launch stage crept down for tens of ns, and the search deck
+stopped with a time step too small at ss_hot (reltol 1e-3; it ran at 5e-4 and below). Without the pull-down the
+same deck runs through.
 
 A restoring stage of three inverters gave sharp taps, but at these loads it took about 237 ps a stage at tt.
 
-The starving current alone varies from 0.99 mA (ss_hot) to 1.19 mA (ff_cold). That 20% comes from the 40 uA
-reference in bias, where the VSTP mirror has only 0.2 V of headroom at ss_hot, so part of the spread belongs to
-the bias block.
+A starving device between S and the switch, with the switch at VSSL, left its source node floating high between
+launches. On each launch that node fell by about 0.6 V and kicked VSTN down through the gate capacitance of the
+eleven stages, by 0.2 V in a scratch run, so the switch stays on top.
 
 In the first tap gate for rising taps, the A path had one inversion and the B path two. b2 rose about 100 ps
 after its tap, so x was low for only a few tens of ps and P reached 0.37 V. Widening b2's pMOS and the input
-nMOS devices gave a full pulse with the unit current 39 ps short of a stage, and the dummy inverter on a1 brings
-it to 11 ps short.
+nMOS devices gave a full pulse with the unit current 39 ps short of a stage.
 
 Tap gates and drivers
 ---------------------
@@ -137,9 +100,11 @@ even segments are built by the same devices in the same order.
 MXPA sets the width of the unit-current segment. A stronger MXPA ends the pulse earlier: in scratch runs of the
 same bench at tt, 6 um read +32 ps and 10 um +15 ps.
 
-Both pins load a tap alike. The A inverter (MAP, MAN) and the B devices (MXPB, MXNB) are 6 um of pMOS and 8 um
-of nMOS at L = 0.13 um. Each tap drives the A pin of one gate and the B pin of the next, and the dummy gates xg0
-and xg11 of delay_line give taps 0 and 10 the same pair.
+The A inverter (MAP, MAN) is 6 um of pMOS and 10 um of nMOS, and the B devices (MXPB, MXNB) 6 um and 8 um, at
+L = 0.13 um. The wider MAN lets a1 fall sooner, which centres the unit-current width over the corners: with 8 um
+the line bench read -8.2 ps at ss_cold and +17.6 ps at ff_cold, with 10 um -14.0 ps and +14.4 ps (code 16, no
+mismatch). Each tap drives the A pin of one gate and the B pin of the next, and the dummy gates xg0 and xg11 of
+delay_line give taps 0 and 10 the same pair, so every tap carries the same load.
 
 Every device is drawn as separate instances (xschem vector names such as MD5P[19:0], with w and ng given per
 instance). The PDK's mismatch model gives each instance its own length error of 2 nm and width error of 4 nm
@@ -157,9 +122,9 @@ n1, n2, y1 to y4), because xschem would otherwise netlist the net between two ve
      - Instances
      - Reason
    * - MAP, MAN
-     - 6/0.13, 8/0.13
+     - 6/0.13, 10/0.13
      - 2, 2
-     - Same load on A as MXPB and MXNB put on B
+     - a1 falls sooner, which centres the width over the corners
    * - MXPB, MXNB
      - 6/0.13, 8/0.13
      - 2, 2
