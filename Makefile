@@ -86,7 +86,7 @@ signoff: all
 	signoff run $(CONFIG) -j $(JOBS)
 
 # CI's test command: sign-off, the project's own tests, and the open items
-test: all pytest
+test: all
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
 	$(PYTHON) -m pytest -q tests
