@@ -37,7 +37,8 @@ build/gds/pa_array.gds: layout/pa_array.py
 extract: build/extracted/pa_array_merged.spice
 
 build/extracted/pa_array_merged.spice: build/gds/pa_array.gds spice/pa_array.spice build/xschem/pa_unit.spice layout/merge_fingers.py
-	signoff extract signoff/pa_array.toml pa_array
+	sed '/^extracted = /d' signoff/pa_array.toml > build/pa_array_magic.toml
+	signoff extract build/pa_array_magic.toml pa_array
 	$(PYTHON) layout/merge_fingers.py build/extracted/pa_array.spice $@
 
 # Picture of the array for the notes

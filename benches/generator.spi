@@ -64,15 +64,16 @@ xlogic launch rstn early override_en override4 override3 override2 override1 ove
 * XSPICE would cut trtol to 1, which stalls the steps at the package's coupled windings
 set xtrtol=7
 
-* Until PULSE_EN rises the run goes at reltol 1e-3, and from there at the project's reltol. Each LAUNCH
+* Until the deck's node precise rises the run goes at reltol 1e-3, and from there at the project's reltol. The
+* pulser raises it with PULSE_EN, and the untrimmed run 20 ns before its first clock edge. Each LAUNCH
 * and reset edge rings the die against the drain bond wires at 5.7 GHz (the drain pads swing 0.3 mV rms,
 * Q near 300, only the wire resistance damps it), and at reltol 1e-4 the steps follow that ring for
 * 9 ns: 1266 steps in the 4 ns after the first LAUNCH against 441 at 1e-3 (pulser deck at tt, 0 to
-* 312 ns, scratch runs). Before PULSE_EN only the search acts, and it reads TAP10 against REFD, which
+* 312 ns, scratch runs). Before then only the search or the bias start-up acts, and it reads TAP10 against REFD, which
 * move tens of ps apart at one trim step.
 set project_reltol = $reltol
 option reltol=1e-3
-stop when pulse_en > 0.6
+stop when precise > 0.6
 run
 delete all
 option reltol=$project_reltol

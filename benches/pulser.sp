@@ -9,6 +9,9 @@ roverride2 override2 vssd 10k
 roverride1 override1 vssd 10k
 roverride0 override0 vssd 10k
 
+* emitted pulses at the project's reltol once PULSE_EN rises
+eprecise precise 0 pulse_en 0 1
+
 * two pulses after CAL_DONE, which rises on the 21st falling clock edge after reset
 .tran 1p 2525n 0 1n
 

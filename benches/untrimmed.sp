@@ -17,6 +17,9 @@ rovr2 override2_src override2 1k
 rovr1 override1_src override1 1k
 rovr0 override0_src override0 1k
 
+* emitted pulses at the project's reltol from 20 ns before the first clock edge
+vprecise precise 0 pwl(0 0 {clock_start-20n} 0 {clock_start-19n} 1)
+
 * two pulses after the clock starts; PULSE_EN, raised by the override, stands in for CAL_DONE
 .tran 1p 1525n 0 1n
 

@@ -10,6 +10,10 @@ SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 GROUPS = range(1, 7)
 PAS = range(1, 4)
 
+# Couplings below this go to VSSP on both of their nets. They are 3,700 of the 5,300 pairs and 2% of the
+# capacitance, and the dense matrix that they make slowed the whole-circuit runs.
+SMALL_COUPLING_F = 0.1e-15
+
 
 def value(text):
     match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)", text)
@@ -100,6 +104,16 @@ def main():
     pairs = defaultdict(float)
     for first, second, farads in capacitors:
         pairs[tuple(sorted((names.get(first, first), names.get(second, second))))] += farads
+
+    # Ground the small couplings on both of their nets
+    grounded = 0
+    for (first, second), farads in list(pairs.items()):
+        if farads < SMALL_COUPLING_F and "VSSP" not in (first, second):
+            del pairs[(first, second)]
+            for net in (first, second):
+                pairs[tuple(sorted((net, "VSSP")))] += farads
+            grounded += 1
+    print(f"merge_fingers: {grounded} couplings under {SMALL_COUPLING_F * 1e15:.1f} fF grounded on both nets")
 
     # Write the merged netlist
     lines = ["* pa_array, extracted by Magic, fingers merged by layout/merge_fingers.py", header]

@@ -15,7 +15,7 @@ N -300 -300 1960 -300 {lab=VDDD}
 N -300 300 1960 300 {lab=VSSD}
 C {lab_pin.sym} -300 400 0 1 {name=l1 lab=B}
 C {lab_pin.sym} -300 460 0 1 {name=l2 lab=EN}
-T {Every device is drawn as separate instances (name[n:0]), because the PDK's mismatch model draws one length error of 2 nm for each instance, whatever its width or finger count.} -300 -600 0 0 0.2 0.2 {}
+T {The front devices and the first two driver stages are drawn as separate instances (name[n:0]), because the PDK's mismatch model draws one length error of 2 nm for each instance, whatever its width or finger count. The last three stages are single devices: their length error moves an edge by about 0.2 ps, and split copies of them made the whole-circuit run too slow for CI.} -300 -600 0 0 0.2 0.2 {}
 T {w and ng are per instance. Tap k-1 drives B and tap k drives A.} -300 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MAP[1:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 120 -230 120 -300 {lab=}
@@ -109,11 +109,11 @@ N 1220 -170 1220 -130 {lab=}
 N 1220 -130 1220 -90 {lab=}
 T {18/9 um} 1140 -270 0 0 0.2 0.2 {}
 N 1020 -130 1140 -130 {lab=y1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MD3P[4:0] l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MD3P l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 -230 1420 -300 {lab=}
 N 1420 -200 1450 -200 {lab=}
 N 1450 -200 1450 -300 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -60 0 0 {name=MD3N[2:0] l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -60 0 0 {name=MD3N l=0.13u w=21u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1420 -60 1450 -60 {lab=}
 N 1450 -60 1450 300 {lab=}
 N 1420 -30 1420 300 {lab=}
@@ -125,11 +125,11 @@ N 1420 -170 1420 -130 {lab=}
 N 1420 -130 1420 -90 {lab=}
 T {40/21 um} 1340 -270 0 0 0.2 0.2 {}
 N 1220 -130 1340 -130 {lab=y2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MD4P[9:0] l=0.13u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MD4P l=0.13u w=90u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 -230 1620 -300 {lab=}
 N 1620 -200 1650 -200 {lab=}
 N 1650 -200 1650 -300 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -60 0 0 {name=MD4N[4:0] l=0.13u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -60 0 0 {name=MD4N l=0.13u w=45u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1620 -60 1650 -60 {lab=}
 N 1650 -60 1650 300 {lab=}
 N 1620 -30 1620 300 {lab=}
@@ -141,11 +141,11 @@ N 1620 -170 1620 -130 {lab=}
 N 1620 -130 1620 -90 {lab=}
 T {90/45 um} 1540 -270 0 0 0.2 0.2 {}
 N 1420 -130 1540 -130 {lab=y3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MD5P[19:0] l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MD5P l=0.13u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1820 -230 1820 -300 {lab=}
 N 1820 -200 1850 -200 {lab=}
 N 1850 -200 1850 -300 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -60 0 0 {name=MD5N[9:0] l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -60 0 0 {name=MD5N l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1820 -60 1850 -60 {lab=}
 N 1850 -60 1850 300 {lab=}
 N 1820 -30 1820 300 {lab=}
