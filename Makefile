@@ -69,12 +69,13 @@ mismatch: all
 # Run each block's shortest bench and the pulser at the crossings of the ranges, outside CI
 CROSSINGS := ff_hot_low ss_hot_bcs ff_cold_wcs
 crossings: all
+	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	  for bench in line_mismatch calibration ratio pulser; do \
+	  for bench in line_mismatch ratio calibration pulser; do \
 	    signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
-	      --out build/signoff/crossings/$$bench.$$corner > build/crossings.$$bench.$$corner.log 2>&1 & \
-	  done; \
-	done; wait; grep -h "^[a-z_]* [a-z_]*:" build/crossings.*.log
+	      --out build/signoff/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	  done & \
+	done; wait; grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.log
 
 # Regenerate the error budget document
 budget:

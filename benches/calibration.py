@@ -146,16 +146,21 @@ def loop_deck(header, netlist, vdd, logic):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text):
+def start(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     print(f"calibration: running {deck.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+
+
+def finish(folder, name, process):
+    log = process.communicate()[0]
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
+    if process.returncode != 0 or ERRORS.search(log):
         found = ERRORS.search(log)
-        sys.exit(f"calibration: {deck.name} failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {folder / (name + '.log')}")
+        sys.exit(f"calibration: {name}.sp failed ({found[0].strip() if found else f'exit {process.returncode}'}); "
+                 f"see {folder / (name + '.log')}")
     return log
 
 
@@ -169,8 +174,14 @@ def measured(log, name):
 def main():
     folder, header, netlist, vdd = environment()
 
-    # Sweep every code
-    log = simulate(folder, "sweep", sweep_deck(header, netlist, vdd))
+    # Sweep every code and close the loop with the logic, in two runs side by side
+    sweep = start(folder, "sweep", sweep_deck(header, netlist, vdd))
+    loop = start(folder, "loop", loop_deck(header, netlist, vdd, logic_netlist(folder)))
+    try:
+        log = finish(folder, "sweep", sweep)
+    except SystemExit:
+        loop.kill()
+        raise
     delays = [measured(log, f"delay{code}") for code in range(32)]
     early = [measured(log, f"early{code}") > vdd / 2 for code in range(32)]
     best = min(range(32), key=lambda code: abs(delays[code] - TARGET_S))
@@ -178,9 +189,8 @@ def main():
     print(f"calibration: ten-stage delay {delays[0] * 1e9:.4f} ns at code 0, {delays[-1] * 1e9:.4f} ns at code 31")
     print(f"calibration: best code {best} at {delays[best] * 1e9:.4f} ns; EARLY read {''.join('1' if e else '0' for e in early)}")
 
-    # Close the loop with the logic
-    logic = logic_netlist(folder)
-    simulate(folder, "loop", loop_deck(header, netlist, vdd, logic))
+    # Read the search
+    finish(folder, "loop", loop)
     try:
         wave = read_wrdata(folder / "loop.txt", ["clk", "rst", "done", "b0", "b1", "b2", "b3", "b4"])
     except WaveformError as error:

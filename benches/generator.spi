@@ -39,7 +39,7 @@ xlogic launch rstn early override_en override4 override3 override2 override1 ove
 + cal_done vddd vssd cal_sar_logic
 
 .save v(ant) v(cal_done) v(pulse_en) v(clock_src) v(vdd_pcb) i(vmeasure) v(outp) v(outn) v(vssp) v(xdut.vcas) v(xdut.vbn)
-.save v(xdut.vddl) v(vssl) v(xdut.vddd) v(vssd)
+.save v(xdut.vddl) v(vssl) v(xdut.vddd) v(vssd) v(precise)
 .save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10)
 .save v(xdut.xpa.xpa1_group1_unit1.mid_a) v(xdut.xpa.xpa1_group1_unit1.tail_a)
 .save v(xdut.xpa.xpa1_group2_unit1.mid_a) v(xdut.xpa.xpa1_group2_unit1.tail_a)

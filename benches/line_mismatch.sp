@@ -1,4 +1,4 @@
-* line_mismatch: segment edges at the unit currents, delay line to PA array, at the typical calibrated code
+* line_mismatch: segment edges at the unit currents, delay line to PA array, at the code that gives 1.25 ns here at tt
 .include ../spice/delay_line.spice
 .include ../spice/pa_array.spice
 

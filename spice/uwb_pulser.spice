@@ -44,12 +44,12 @@ cwearly EARLY VSSL 40f
 
 * supply feeds and decoupling
 * Each rail is fed from its pad through an rppd that damps the bank against the 1.4 nH loop of the supply and
-* ground wires, past critical damping (8 ohm with 150 pF, 5 ohm with 400 pF). A bank fed straight from the pad, and
-* one behind 3 ohm, rang the rail 8 mV above the supply after the burst at ff_cold, and every idle device on the
-* rail sees that peak. The drop is a few mV at the average current.
+* ground wires, past critical damping (8 ohm each). A bank fed straight from the pad, and one behind 3 ohm, rang
+* the rail 8 mV above the supply after the burst at ff_cold, and every idle device on the rail sees that peak;
+* behind 5 ohm the VDDD bank still rose 0.25 mV above it. The drop is a few mV at the average current.
 xrfl VDDL_PAD VDDL VSSL rppd w=25e-6 l=0.5e-6 m=1 b=0
 xcdl VDDL VSSL cap_cmim w=50e-6 l=50e-6 m=40
-xrfd VDDD_PAD VDDD VSSD rppd w=40e-6 l=0.5e-6 m=1 b=0
+xrfd VDDD_PAD VDDD VSSD rppd w=25e-6 l=0.5e-6 m=1 b=0
 xcdd VDDD VSSD cap_cmim w=50e-6 l=50e-6 m=107
 
 * ground ties: the PA gates return their drive charge to VSSP, and the tap gates read the line against VSSL

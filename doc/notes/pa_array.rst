@@ -33,12 +33,14 @@ v(xarray.xpa2_group4_unit1.mid).
 Bias
 ----
 
-IREF is 100 uA from the bench, into a one-finger copy of the unit stack on VSSP whose source gate is VBN, so every
-unit carries 16 times IREF. A 75 ohm resistor separates the IREF pad net from VBN, which carries 60 pF to VSSP
-besides about 50 pF of unit gates. A second mirror device sinks 40 uA from the pMOS diode that sets VSTP (2 / 0.5
-um on VDDL), and a copy of that pMOS feeds the nMOS diode that sets VSTN (1 / 0.5 um on VSSL). Each of VSTP and
-VSTN has 3 pF to its own rail. VCAS is a cascode-like diode on a wider diode, fed with 40 uA from VSTP, with 6 pF
-to VSSP. The start-up times are given in the note on the start-up of the bias.
+IREF is 100 uA from the bench, into a 6.6 / 0.7 um copy of the unit's source on VSSP whose gate is VBN, so every
+unit (sixteen 7 um fingers) carries 17 times IREF. A 75 ohm resistor separates the IREF pad net from VBN, which
+carries 60 pF to VSSP besides about 50 pF of unit gates. A second mirror device (2.64 / 0.7 um) sinks 40 uA from
+the pMOS diode that sets VSTP (8 / 0.5 um on VDDL), and a copy of that pMOS feeds the nMOS diode that sets VSTN
+(1 / 0.5 um on VSSL). The pMOS devices are 8 um wide so that the copy stays saturated at ss_hot. Each of VSTP and
+VSTN has 3 pF to its own rail. VCAS is a cascode-like diode on a wider diode, fed with 80 uA from VSTP, which keeps
+it 20 mV below VDDL at ss_hot, with 6 pF to VSSP. The start-up times are given in the note on the start-up of the
+bias.
 
 Figures
 -------
@@ -150,7 +152,14 @@ VCAS                553             to VSSP (350 fF)
 ==================  ==============  ============================================================
 
 Note that the joined drains carry about 0.45 pF each on top of the device junctions, where the budget prices
-0.2 pF at 1.3 dB of both peak density and rejection at n = 1.5. The outer pulse lines (P1, P2, P9, P10) are about
+0.2 pF at 1.3 dB of both peak density and rejection at n = 1.5. At the ratio of 2.4 that the package now uses, the
+transfer no longer falls with drain capacitance (the note on the output stage).
+
+The whole-circuit benches simulate the extraction through ``layout/merge_fingers.py``, which merges the 3,368
+extracted fingers into 470 devices, sums the capacitors between each pair of nets, grounds couplings under 0.1 fF
+on both of their nets (2% of the capacitance), and names the mid and tail nets of one half stack in each group by
+their schematic paths for the device-voltage probes. ``signoff/pa_array.toml`` and ``signoff/uwb_pulser.toml``
+give it as the cell's extracted netlist, and signoff's LVS and extraction checks hold it to the schematic. The outer pulse lines (P1, P2, P9, P10) are about
 60 fF lighter than the inner ones, because they have a neighbouring pulse track on one side only. A pulse line
 also couples about 100 fF to the line two slots away, which fires 250 ps later.
 
