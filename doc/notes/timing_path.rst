@@ -43,6 +43,26 @@ Sizes
      - listed under Tap gates and drivers
      - each device has its own reason there
 
+Line bench
+----------
+
+Without mismatch, at code 12 at every corner (``signoff sim signoff/uwb_pulser.toml line_mismatch --corner
+CORNER --samples 0``, commit 7dcbd45, extracted array):
+
+==========  ===============  ==============  ===============  ==================
+Corner      Line rejection   Edge sigma      Width error      Odd against even
+==========  ===============  ==============  ===============  ==================
+tt          -48.98 dBc       1.29 ps         +9.43 ps         0.35 ps
+ss_hot      -49.22 dBc       1.87 ps         -7.80 ps         0.47 ps
+ss_cold     -49.20 dBc       1.90 ps         -12.66 ps        0.38 ps
+ff_cold     -47.30 dBc       1.06 ps         +14.50 ps        0.37 ps
+==========  ===============  ==============  ===============  ==================
+
+The edge sigma without mismatch is a pattern that every sample shares: the stop edges move by up to 3 ps with the
+segment's weight and its neighbours, which a run on ideal taps traced to the PA rather than the tap gates (see
+Tap gates and drivers). The
+results table of the README gives the 30 mismatch samples of the CI run.
+
 Trim range
 ----------
 
