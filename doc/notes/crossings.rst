@@ -42,4 +42,6 @@ hold within the 15 ps of the segment width row. The width at ff_cold_wcs lies 0.
 Whole circuit
 -------------
 
-PULSER_SECTION
+The pulser was started at the three crossings (commit 7dcbd45) beside a CI run, at the lowest priority, and each
+run stopped at signoff's 30-minute limit unfinished, so no whole-circuit figure exists at the crossings yet. Run
+alone, a pulser run on the extracted array takes about 19 minutes. The item stays in ``signoff/pending``.

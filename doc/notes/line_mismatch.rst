@@ -46,3 +46,14 @@ The row stays unmet and listed. The fix needs a change of structure rather than 
 shared by the two gates that read it, so that a buffer's error moves the boundary between two segments instead
 of opening a gap; lighter switch gates, so that the drivers need fewer stages; and wider starving devices in the
 delay cell.
+3. The reworked timing path: each starved node read once by its restoring inverter, a starving stack of two
+   80/0.5 um devices, and the redrawn tap gate (note on the timing path). The bench now reads the segment
+   edges from the drain currents of the extracted array, at code 12. With every tap-gate device split into
+   instances, 3 of 30 samples missed (-46.5 to -33.4 dBc, median -39.3, edge sigma 1.3 to 2.2 ps). The
+   whole-circuit runs then stopped at the 30-minute limit, so the last three driver stages became single
+   devices, and the CI run of commit 7dcbd45 read 9 of 30 misses (-46.0 to -30.5 dBc, median -36.1, edge sigma
+   1.4 to 2.7 ps, odd against even width -2.8 to +2.9 ps).
+
+After three attempts the row stays unmet and listed, with the edge sigma at the unit currents (1.9 ps median
+against the 0.5 ps of the budget) as the term left. The odd against even width over mismatch (up to 2.9 ps
+against 1 ps) is the other.

@@ -43,3 +43,34 @@ DC sweep of one pa_unit with the bias. It is set by the slope of the output curr
 bench pulser reads it from a table by process, supply and temperature. Note that ss_hot keeps no headroom in these runs, because VCAS
 cannot rise above VDDL there and sits at 1.040 V during the pulses. A wider source (80 um instead of 56 um a half
 stack) would lower the compliance by another 50 mV at the cost of area and gate capacitance on VBN.
+
+Whole circuit
+-------------
+
+The CI run of commit 7dcbd45 (pulser, extracted array) reads:
+
+==========  ======================  ==============  ==================  ==================
+Corner      Peak density, dBm/MHz   Rejection, dBc  Drain headroom, V   Device voltage, V
+==========  ======================  ==============  ==================  ==================
+tt          -46.02                  -47.75          0.105               1.2002
+ss_hot      -47.34                  -50.13          -0.047              1.0801
+ss_cold     -47.22                  -48.98          0.102               1.0801
+ff_cold     -45.62                  -46.10          0.116               1.3202
+==========  ======================  ==============  ==================  ==================
+
+The peak density lies at least 1.66 dB inside both of its limits at every corner. At ss_hot the lowest drain
+reaches 0.639 V, 47 mV under the compliance, so the drain headroom row stays open. The device voltage at
+ff_cold is set by the on-die VDDD rail, which rises 0.22 mV above the 1.32 V supply about 2.5 ns after each
+launch. The supply itself sits at the limit there, so any bounce of VSSD against VDDD reads over it.
+
+The rail peaks over three feeds of the banks, each a whole pulser run at ff_cold:
+
+============================================  =============================
+Feed                                          Highest rail
+============================================  =============================
+VDDL and VDDD through 3 ohm                   VDDL 1.3282 V (first line)
+VDDL through 8 ohm, VDDD through 5 ohm        VDDD 1.32025 V
+VDDL and VDDD through 8 ohm                   VDDD 1.32022 V
+============================================  =============================
+
+The first row was run with the first cut's delay line, the others with the reworked line.

@@ -79,8 +79,8 @@ ff_cold     0.6002           1.3723            26
 ==========  ===============  ================  =========
 
 The search ended on codes 15, 5 and 25, with steps of 2.58%, 3.01% and 1.98% at the chosen code. The present
-tap gate loads each tap more and moves every code down by about three, which the results table of the README
-gives per corner.
+tap gate loads each tap more and moves the best codes to 15, 4, 5 and 26 at tt, ss_hot, ss_cold and ff_cold (CI run of
+commit 7dcbd45).
 
 Failures met
 ------------
