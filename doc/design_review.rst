@@ -195,3 +195,11 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
      - Each supply bank is fed through an rppd past critical damping, and device_vmax_v includes the on-die rail
        peaks.
      - Row device_voltage at ff_cold; the run log prints each rail's peak.
+   * - T12
+     - Found in this cut: the extracted array has 3,368 finger devices and 5,300 coupling capacitors, and with
+       every tap-gate device split into instances the whole-circuit runs stopped at signoff's 30-minute limit.
+     - Medium
+     - The extraction's fingers are merged and its couplings under 0.1 fF grounded (layout/merge_fingers.py,
+       checked by signoff's LVS as the cell's extracted netlist), and the last three driver stages of the tap
+       gate are single devices. The cost is in line mismatch (3 of 30 samples missed before, 9 after).
+     - The CI run time; row line_rejection.
