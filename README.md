@@ -21,7 +21,9 @@ REF --replica bufs--> phase_detector --EARLY--> cal_sar    bias <-- IREF (also s
 
 The figures below come from the CI run of commit 7dcbd45 (`.ci/run` on a clean clone with an empty home folder,
 25.7 minutes on 8 cores), which ran `signoff run` on both configurations at the four corners of the
-specification (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -20 C, ff_cold 1.32 V -20 C). Every bench
+specification (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -20 C, ff_cold 1.32 V -20 C). That run ended
+SIGNOFF FAIL on device_voltage at ff_cold, which was not yet listed. The CI run of commit f70bed2, which lists it
+and changes nothing that a bench simulates, ended SIGNOFF OPEN with exit 0 in 26.2 minutes. Every bench
 simulates the drawn PA array from its extraction (merged fingers, capacitance only) and the other blocks from
 their schematics. The mismatch rows come from 30 fixed-seed samples at tt. A figure in bold misses its limit and
 stands in `signoff/pending`.
