@@ -45,27 +45,24 @@ bias.
 Figures
 -------
 
-The unit current, the bias current and the ratio come from the ratio bench (`signoff sim
-signoff/uwb_pulser.toml ratio --corner tt`, with 30 mismatch samples for the ratio). The compliance, the lowest
-drain-to-VSSP voltage at which a unit's current is 1% below its value at 1.2 V on the drain, and the gate charge
-come from standalone runs of one unit with the bias.
+The unit current and the bias current come from the ratio bench on the extracted array without mismatch
+(``signoff sim signoff/uwb_pulser.toml ratio --corner tt --samples 0``, commit 2f75a94), the ratio error from the
+30 samples of the CI run of commit f70bed2, and the compliance (the lowest drain-to-VSSP voltage at which a
+unit's current is 1% below its value at 1.2 V on the drain) from DC sweeps of one unit with the bias (the note on
+the output stage).
 
 ================================================  ==========================================
 Figure                                            Value
 ================================================  ==========================================
-Unit current, tt                                  1.656 mA (30 samples: sigma 0.021 mA)
-Bias supply current with IREF, tt                 0.181 mA (0.22 mW)
-Ratio error, 30 samples at tt                     mean +0.07%, sigma 0.36%, -1.01% to +1.15%
-Ratio error sigma of one PA, 30 samples           0.22% to 0.26%                            
-Compliance, tt / ss_hot / ss_cold / ff_cold       0.65 / 0.67 / 0.55 / 0.71 V
-Gate charge over swing at G, per unit, tt         98 fF rising, 93 fF falling
-VBN / VCAS, tt                                    0.495 / 1.122 V
-VBN / VCAS, ss_hot                                0.549 / 1.039 V
+Unit current, tt                                  1.753 mA
+Bias supply current with IREF, tt                 0.189 mA
+Ratio error, 30 samples at tt                     1.01%, 3 sigma
+Compliance, tt / ss_hot / ss_cold / ff_cold       0.634 / 0.686 / 0.520 / 0.717 V
 ================================================  ==========================================
 
-Note that the compliance is set by the slope of the output current more than by a knee. At ss_hot the current at
-0.6 V on the drain is 1.3% below its value at 1.2 V. With ideal 125 ps gate pulses and the package, the lowest
-drain at ss_hot came to 0.62 V, so the 9-unit segments lose about 1% of their current at their deepest point.
+Note that the compliance is set by the slope of the output current more than by a knee. In the CI run the lowest
+drain at ss_hot came to 0.639 V, 47 mV under the compliance, so the 9-unit segments lose a little more than 1% of
+their current at their deepest point.
 
 Layout
 ------
