@@ -47,7 +47,7 @@ stands in `signoff/pending`.
 | trim_monotonic (project) | calibration | at least 0% | 1.77% | 1.74% | 1.76% | 1.76% |
 | segment_width (project) | line_mismatch, code 12 | within 15 ps | +9.43 | -7.80 | -12.66 | +14.50 |
 | odd_even_width (project) | line_mismatch, code 12 | within 1 ps | 0.35 | 0.47 | 0.38 | 0.37 |
-| ratio_error | ratio, 30 samples | within 3%, 3 sigma | 1.01% | | | |
+| ratio_error | ratio, 30 samples | within 3%, 3 sigma | -0.86% to +1.01% | | | |
 | line_rejection (project) | line_mismatch, 30 samples | at most -35 dBc, each sample | **-46.0 to -30.5**, 9 of 30 miss | | | |
 | weight_error (pa_array) | array | within 1% | **-1.24** | 0.45 | -0.61 | **-1.79** |
 
