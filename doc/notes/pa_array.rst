@@ -56,7 +56,7 @@ Figure                                            Value
 ================================================  ==========================================
 Unit current, tt                                  1.753 mA
 Bias supply current with IREF, tt                 0.189 mA
-Ratio error, 30 samples at tt                     1.01%, 3 sigma
+Ratio error, 30 samples at tt                     -0.86% to +1.01%, 3 sigma
 Compliance, tt / ss_hot / ss_cold / ff_cold       0.634 / 0.686 / 0.520 / 0.717 V
 ================================================  ==========================================
 
