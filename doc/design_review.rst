@@ -149,8 +149,9 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
      - The peak density sat 0.6 dB above -49 dBm/MHz at tt and ss_hot, and the drain headroom was 52 mV at
        ss_cold, with no room for extraction.
      - Medium
-     - Balun ratio 2.4, two pads of two wires on each drain, a unit current of 17 times IREF and VCAS fed with
-       80 uA; the note on the output stage gives the runs.
+     - Balun ratio 2.4, two pads of two wires on each drain, VCAS fed with 80 uA, and a 36 um unit cascode with
+       a unit current of about 19 times IREF, which keeps the drains above the stack's compliance at ss_hot;
+       the note on the output stage gives the runs.
      - Rows peak_density and drain_headroom (pulser on the extracted array, every corner).
    * - T5
      - device_voltage read 1.3198 V at ff_cold, and the bench did not say which device or voltage set it.
@@ -203,3 +204,19 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
        checked by signoff's LVS as the cell's extracted netlist), and the last three driver stages of the tap
        gate are single devices. The cost is in line mismatch (3 of 30 samples missed before, 9 after).
      - The CI run time; row line_rejection.
+   * - T13
+     - Found in this cut: the charge per unit rises with the number of units that a pulse switches, 2.9% from
+       one unit to nine at ff_cold (weight_error -1.80%), because each source device hands gate charge to VBN
+       as it leaves triode.
+     - Medium
+     - None yet. The error scales as the switched gate area over the capacitance on VBN; 150 pF more meets the
+       row (+0.52%) but lets VBN settle only after the search's first decision. The row stays open, with its
+       attempts in the note on the PA array.
+     - Row weight_error of pa_array (array bench, every corner).
+   * - T14
+     - Found in this cut: with the 24 um cascode the lowest drain at ss_hot sat 47 mV under the stack's
+       compliance.
+     - Medium
+     - A 36 um cascode, whose overdrive sets the compliance, with 10% more unit current for the density that its
+       drain diffusion costs. The centre frequency falls by about 50 MHz, to 3.819 GHz at tt.
+     - Rows drain_headroom, peak_density and centre_frequency (pulser on the extracted array, every corner).

@@ -1,7 +1,5 @@
 """Tests of the group charge measurement of the array bench"""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from post_script import run_post  # noqa: E402
 from uwb_measure import WaveformError, read_wrdata  # noqa: E402
 from uwb_measure.ratio import (GROUP_UNITS, RatioError, drain_column, group_charges,  # noqa: E402
                                shared_pulse_spread_pct, weight_errors_pct)
@@ -121,27 +120,19 @@ def test_missing_pulse_or_column_fails(tmp_path):
         group_charges(data, VDD)
 
 
-def run_post(folder):
-    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "array_post.py")], capture_output=True,
-                          text=True, env=environment, cwd=ROOT)
-
-
 def test_post_script_prints_the_signed_worst(tmp_path):
     units = [list(GROUP_UNITS) for _ in range(3)]
     units[1][0] *= 0.97
     array_run(tmp_path / "array.txt", units)
-    done = run_post(tmp_path)
-    print(done.stdout)
+    done, figures = run_post("array_post.py", tmp_path, VDD)
     assert done.returncode == 0
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    assert float(figures["weight_error_pct"]) == pytest.approx(float(figures["weight_error_pa2_pct"]))
-    assert float(figures["weight_error_pct"]) < -2.5
-    assert abs(float(figures["weight_error_pa1_pct"])) < 0.2
+    assert figures["weight_error_pct"] == pytest.approx(figures["weight_error_pa2_pct"])
+    assert figures["weight_error_pct"] < -2.5
+    assert abs(figures["weight_error_pa1_pct"]) < 0.2
 
 
 def test_post_script_fails_on_a_missing_file(tmp_path):
-    done = run_post(tmp_path)
+    done, _ = run_post("array_post.py", tmp_path, VDD)
     assert done.returncode != 0
     assert "no such file" in done.stderr
     assert "weight_error_pct" not in done.stdout

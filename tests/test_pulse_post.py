@@ -81,12 +81,16 @@ def test_worst_of_two_pulses(tmp_path, name):
     assert len(figures) == 8
 
 
-def test_no_pulse_prints_no_spectral_figure(tmp_path):
-    def silence(data):
-        data["ant"] = np.zeros_like(data["ant"])
+def zero(column):
+    """A change for rewrite that holds one column at zero."""
+    def change(data):
+        data[column] = np.zeros_like(data[column])
         return data
+    return change
 
-    done, figures = run(rewrite(tmp_path, "pulser_nominal_first.txt", silence))
+
+def test_no_pulse_prints_no_spectral_figure(tmp_path):
+    done, figures = run(rewrite(tmp_path, "pulser_nominal_first.txt", zero("ant")))
     assert done.returncode == 0
     assert not set(SPECTRAL) & set(figures)
     assert "no spectral figures" in done.stdout
@@ -94,11 +98,7 @@ def test_no_pulse_prints_no_spectral_figure(tmp_path):
 
 
 def test_no_cal_done_prints_no_spectral_figure(tmp_path):
-    def never_done(data):
-        data["done"] = np.zeros_like(data["done"])
-        return data
-
-    done, figures = run(rewrite(tmp_path, "pulser_nominal_first.txt", never_done))
+    done, figures = run(rewrite(tmp_path, "pulser_nominal_first.txt", zero("done")))
     assert done.returncode == 0
     assert "CAL_DONE never rises" in done.stdout
     assert set(figures) == {"device_vmax_v"}

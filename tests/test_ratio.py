@@ -1,7 +1,5 @@
 """Tests of the ratio measurement"""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from post_script import run_post  # noqa: E402
 from uwb_measure import WaveformError, read_wrdata  # noqa: E402
 from uwb_measure.ratio import (GROUP_UNITS, INJECTING_SHAPE, MAIN_SHAPE, RatioError, drain_column,  # noqa: E402
                                fit_amplitudes, group_currents, ratio_error_pct, signed_worst, unit_current)
@@ -137,37 +136,29 @@ def test_overlapping_or_missing_gates_fail(tmp_path):
         group_currents(data, VDD)
 
 
-def run_post(folder):
-    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "ratio_post.py")], capture_output=True,
-                          text=True, env=environment, cwd=ROOT)
-
-
 def test_post_script_prints_the_signed_worst(tmp_path):
     units = [list(GROUP_UNITS) for _ in range(3)]
     units[0][2] *= 1.01
     units[2][1] *= 1.02
     ratio_run(tmp_path / "ratio.txt", units)
-    done = run_post(tmp_path)
-    print(done.stdout)
+    done, figures = run_post("ratio_post.py", tmp_path, VDD)
     assert done.returncode == 0
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     expected = [ratio_error_pct(SIGNS * np.array(pa) * UNIT_A) for pa in units]
-    assert float(figures["ratio_error_pct"]) == pytest.approx(expected[2], abs=1e-3)
-    assert float(figures["ratio_error_pct"]) < 0 < float(figures["ratio_error_pa1_pct"])
-    assert float(figures["unit_current_ma"]) == pytest.approx(UNIT_A * 1e3, rel=3e-3)
-    assert float(figures["bias_current_ma"]) == pytest.approx(0.18)
+    assert figures["ratio_error_pct"] == pytest.approx(expected[2], abs=1e-3)
+    assert figures["ratio_error_pct"] < 0 < figures["ratio_error_pa1_pct"]
+    assert figures["unit_current_ma"] == pytest.approx(UNIT_A * 1e3, rel=3e-3)
+    assert figures["bias_current_ma"] == pytest.approx(0.18)
 
 
 def test_post_script_fails_on_a_missing_or_garbled_file(tmp_path):
-    done = run_post(tmp_path)
+    done, _ = run_post("ratio_post.py", tmp_path, VDD)
     assert done.returncode != 0
     assert "no such file" in done.stderr
     ratio_run(tmp_path / "ratio.txt", [GROUP_UNITS] * 3)
     lines = (tmp_path / "ratio.txt").read_text().splitlines()
     lines[5000] = lines[5000].replace("e", "x", 1)
     (tmp_path / "ratio.txt").write_text("\n".join(lines) + "\n")
-    done = run_post(tmp_path)
+    done, _ = run_post("ratio_post.py", tmp_path, VDD)
     assert done.returncode != 0
     assert "not a row of numbers" in done.stderr
     assert "ratio_error_pct" not in done.stdout

@@ -21,13 +21,19 @@ class RatioError(Exception):
     """Group currents from which no ratio can be taken."""
 
 
+def _six_groups(values, what):
+    """A PA's six group values as an array, checked to be six finite numbers."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (6,):
+        raise RatioError(f"a PA has six group {what}s, not {values.size}")
+    if not np.isfinite(values).all():
+        raise RatioError(f"a group {what} is not a finite number: {values.tolist()}")
+    return values
+
+
 def fit_amplitudes(currents):
     """Main and injecting amplitudes of a PA's six signed group currents, by least squares."""
-    currents = np.asarray(currents, dtype=float)
-    if currents.shape != (6,):
-        raise RatioError(f"a PA has six group currents, not {currents.size}")
-    if not np.isfinite(currents).all():
-        raise RatioError(f"a group current is not a finite number: {currents.tolist()}")
+    currents = _six_groups(currents, "current")
     shapes = np.column_stack((MAIN_SHAPE, INJECTING_SHAPE))
     (main, injecting), *_ = np.linalg.lstsq(shapes, currents, rcond=None)
     return float(main), float(injecting)
@@ -81,6 +87,21 @@ def _mean(time, values, start, stop):
     return integrate(time, values, start, stop) / (stop - start)
 
 
+def _by_group(data, measure):
+    """measure(group, pulse, sink current) of every group, as a list of three arrays, one a PA."""
+    result = []
+    for pa in range(1, PA_COUNT + 1):
+        values = []
+        for group in range(1, 7):
+            pulse = 2 * pa - 2 + group
+            column = drain_column(pa, pulse)
+            if column not in data:
+                raise WaveformError(f"the run has no column {column}")
+            values.append(measure(group, pulse, -data[column]))
+        result.append(np.array(values))
+    return result
+
+
 def group_currents(data, vdd):
     """Each PA's six signed group currents (A), as a list of three arrays.
 
@@ -91,23 +112,15 @@ def group_currents(data, vdd):
     time = data["time"]
     steps = gate_steps(data, vdd)
     starts = [time[0]] + [fall for _, fall in steps[:-1]]
-    result = []
-    for pa in range(1, PA_COUNT + 1):
-        currents = []
-        for group in range(1, 7):
-            pulse = 2 * pa - 2 + group
-            column = drain_column(pa, pulse)
-            if column not in data:
-                raise WaveformError(f"the run has no column {column}")
-            sink = -data[column]
-            rise, fall = steps[pulse - 1]
-            idle_start = starts[pulse - 1]
-            on = _mean(time, sink, fall - (fall - rise) * SETTLED_FRACTION, fall - (fall - rise) * EDGE_FRACTION)
-            idle = rise - idle_start
-            off = _mean(time, sink, rise - idle * SETTLED_FRACTION, rise - idle * EDGE_FRACTION)
-            currents.append((on - off) * (1 if group % 2 else -1))
-        result.append(np.array(currents))
-    return result
+
+    def current(group, pulse, sink):
+        rise, fall = steps[pulse - 1]
+        on = _mean(time, sink, fall - (fall - rise) * SETTLED_FRACTION, fall - (fall - rise) * EDGE_FRACTION)
+        idle = rise - starts[pulse - 1]
+        off = _mean(time, sink, rise - idle * SETTLED_FRACTION, rise - idle * EDGE_FRACTION)
+        return (on - off) * (1 if group % 2 else -1)
+
+    return _by_group(data, current)
 
 
 def unit_current(currents):
@@ -130,32 +143,21 @@ def group_charges(data, vdd):
     idle_stop = steps[0][0] - gap / 2
     if idle_stop - gap / 2 < time[0]:
         raise WaveformError("the run holds no idle time ahead of the first gate pulse")
-    result = []
-    for pa in range(1, PA_COUNT + 1):
-        charges = []
-        for group in range(1, 7):
-            pulse = 2 * pa - 2 + group
-            column = drain_column(pa, pulse)
-            if column not in data:
-                raise WaveformError(f"the run has no column {column}")
-            sink = -data[column]
-            idle = _mean(time, sink, idle_stop - gap / 2, idle_stop)
-            rise, fall = steps[pulse - 1]
-            start, stop = rise - gap / 2, fall + gap / 2
-            if stop > time[-1]:
-                raise WaveformError(f"the run ends before the window of P{pulse} does")
-            charges.append(integrate(time, sink, start, stop) - idle * (stop - start))
-        result.append(np.array(charges))
-    return result
+
+    def charge(group, pulse, sink):
+        idle = _mean(time, sink, idle_stop - gap / 2, idle_stop)
+        rise, fall = steps[pulse - 1]
+        start, stop = rise - gap / 2, fall + gap / 2
+        if stop > time[-1]:
+            raise WaveformError(f"the run ends before the window of P{pulse} does")
+        return integrate(time, sink, start, stop) - idle * (stop - start)
+
+    return _by_group(data, charge)
 
 
 def weight_errors_pct(charges):
     """Error of each group's charge against its weight, in percent of the PA's fitted unit charge."""
-    charges = np.asarray(charges, dtype=float)
-    if charges.shape != (6,):
-        raise RatioError(f"a PA has six group charges, not {charges.size}")
-    if not np.isfinite(charges).all():
-        raise RatioError(f"a group charge is not a finite number: {charges.tolist()}")
+    charges = _six_groups(charges, "charge")
     weights = np.array(GROUP_UNITS, dtype=float)
     unit = float(charges @ weights / (weights @ weights))
     if unit <= 0:

@@ -2,8 +2,9 @@ Output stage margins
 ====================
 
 The unit current, the balun ratio and the drain bond wires set the peak density and the drain swing together.
-The output stage now uses a balun ratio of 2.4, two pads of two bond wires on each drain, a unit current of
-17 times IREF and a VCAS that stays 20 mV below VDDL at ss_hot.
+The output stage now uses a balun ratio of 2.4, two pads of two bond wires on each drain, a unit cascode of
+36 / 0.25 um a half stack, a unit current of about 19 times IREF and a VCAS that stays 20 mV below VDDL at
+ss_hot.
 
 Failure
 -------
@@ -74,3 +75,42 @@ VDDL and VDDD through 8 ohm                   VDDD 1.32022 V
 ============================================  =============================
 
 The first row was run with the first cut's delay line, the others with the reworked line.
+
+Third attempt on the headroom: the cascode
+------------------------------------------
+
+With the drains at 0.639 V at ss_hot the stack was 47 mV short. DC sweeps of one unit with the bias (the drain
+voltage at which the current falls 1% below its value at 1.2 V) showed that the cascode's overdrive, not the
+source, sets the compliance: at ss_hot it read 0.670 V with the 24 um cascode, 0.633 V with an 80 um source,
+0.575 V with a 36 um cascode and 0.543 V with a 48 um one. A wider cascode adds drain diffusion, which in the
+output-stage runs with ideal gate pulses lowered the peak density by 0.9 dB and the centre by 45 MHz at ss_hot
+(36 um). The unit current is therefore raised by 10% with it: the bias reference is 6.0 um instead of 6.6 um,
+the 40 uA mirror 2.4 um instead of 2.64 um, and the reference's cascode one 4.5 um finger of the unit's. A unit
+then carries 1.944 mA at tt (ratio bench, tt, no mismatch), and the compliance reads:
+
+==========  ==============  ==============
+Corner      Compliance, V   Unit current
+==========  ==============  ==============
+tt          0.614           1.932 mA
+ss_hot      0.601           1.873 mA
+ss_cold     0.481           1.887 mA
+ff_cold     0.716           2.016 mA
+ff_hot_low  0.614           1.928 mA
+==========  ==============  ==============
+
+These are the DC sweeps (unit current at 1.2 V on the drain), and bench pulser reads its compliance from them.
+Whole pulser runs on the extracted array of the 36 um cascode (``signoff sim signoff/uwb_pulser.toml pulser
+--corner C --samples 0``, one corner a run):
+
+==========  ==============  ==============  ===========  ===============  ==================  =============
+Corner      Peak, dBm/MHz   Rejection, dBc  Centre, GHz  Lowest drain, V  Drain headroom, V   Power, mW
+==========  ==============  ==============  ===========  ===============  ==================  =============
+tt          -45.72          -47.26          3.819        0.779            0.165               0.824
+ss_hot      -47.30          -49.58          3.829        0.653            0.052               0.604
+ss_cold     -47.14          -48.69          3.829        0.632            0.151               0.593
+ff_cold     -45.44          -46.35          3.892        0.882            0.166               1.031
+==========  ==============  ==============  ===========  ===============  ==================  =============
+
+The drain headroom is met at every corner, and the peak density lies at least 1.7 dB inside both of its limits.
+The price is the centre frequency, which falls by 45 to 50 MHz with the drain diffusion, to 19 MHz above its
+lower limit at tt.

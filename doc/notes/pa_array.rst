@@ -16,7 +16,8 @@ Device      W / L, fingers         Reason
 ==========  =====================  ===================================================================
 M1 source   112 / 0.7 um, 16       about 0.35% current sigma; 7 um fingers copy the bias reference
 M2 switch   96 / 0.13 um, 16       about 50 mV drop with 1.08 V on its gate
-M3 cascode  48 / 0.25 um, 16       27 fF on the drain, so each drain pad carries about 0.8 pF
+M3 cascode  72 / 0.25 um, 16       4.5 um fingers: its overdrive sets the compliance (0.601 V at ss_hot,
+                                   against 0.670 V with 3 um fingers)
 ==========  =====================  ===================================================================
 
 The source is larger than the 40 um2 that the unit-current budget asks for. The extra area buys margin on the
@@ -33,9 +34,9 @@ v(xarray.xpa2_group4_unit1.mid).
 Bias
 ----
 
-IREF is 100 uA from the bench, into a 6.6 / 0.7 um copy of the unit's source on VSSP whose gate is VBN, so every
-unit (sixteen 7 um fingers) carries 17 times IREF. A 75 ohm resistor separates the IREF pad net from VBN, which
-carries 60 pF to VSSP besides about 50 pF of unit gates. A second mirror device (2.64 / 0.7 um) sinks 40 uA from
+IREF is 100 uA from the bench, into a 6.0 / 0.7 um copy of the unit's source on VSSP whose gate is VBN, so every
+unit (sixteen 7 um fingers) carries about 19 times IREF. A 75 ohm resistor separates the IREF pad net from VBN, which
+carries 60 pF to VSSP besides about 50 pF of unit gates. A second mirror device (2.4 / 0.7 um) sinks 40 uA from
 the pMOS diode that sets VSTP (8 / 0.5 um on VDDL), and a copy of that pMOS feeds the nMOS diode that sets VSTN
 (1 / 0.5 um on VSSL). The pMOS devices are 8 um wide so that the copy stays saturated at ss_hot. Each of VSTP and
 VSTN has 3 pF to its own rail. VCAS is a cascode-like diode on a wider diode, fed with 80 uA from VSTP, which keeps
@@ -57,7 +58,7 @@ Figure                                            Value
 Unit current, tt                                  1.753 mA
 Bias supply current with IREF, tt                 0.189 mA
 Ratio error, 30 samples at tt                     -0.86% to +1.01%, 3 sigma
-Compliance, tt / ss_hot / ss_cold / ff_cold       0.634 / 0.686 / 0.520 / 0.717 V
+Compliance, tt / ss_hot / ss_cold / ff_cold       0.614 / 0.601 / 0.481 / 0.716 V
 ================================================  ==========================================
 
 Note that the compliance is set by the slope of the output current more than by a knee. In the CI run the lowest
@@ -73,13 +74,13 @@ and ``make picture`` renders ``doc/pa_array_layout.png`` from it.
 
 .. image:: ../pa_array_layout.png
 
-Every half stack is one 10 x 17 um cell. The source device sits at the bottom over a substrate tie rail, and the
+Every half stack is one 10 x 18.5 um cell. The source device sits at the bottom over a substrate tie rail, and the
 switch and the cascode sit side by side above it. The devices are the schematic's: 56 / 0.7 um in 8 fingers,
-24 / 0.13 um in 4 and 24 / 0.25 um in 8. The 108 half stacks fill nine rows of twelve. A dummy half stack closes
+24 / 0.13 um in 4 and 36 / 0.25 um in 8. The 108 half stacks fill nine rows of twelve. A dummy half stack closes
 each row at both ends, and a full dummy row lies above and below, so every active half stack has the same
 neighbours. The 46 dummies are ordinary half stacks with the switch gate and the drain on VSSP, which is why the
 schematic holds 23 dummy units. The 36 gate-load devices (48 / 0.13 um, 8 fingers) stand in two rows of 18 below
-the array. The whole block is 183 x 221 um.
+the array. The whole block is 183 x 240.5 um.
 
 Placement
 ~~~~~~~~~
@@ -129,26 +130,26 @@ The planted fault ``tests/faults/pa_unit_drain_swapped.patch`` takes one OUTN1 h
 reports it.
 
 The capacitances below are the sums of every extracted capacitor on each net in ``build/extracted/pa_array.spice``
-from ``signoff extract signoff/pa_array.toml pa_array`` (Magic, capacitance only, 6086 fF of wiring in all). The
-joined drains are OUTP1 to OUTP3 and OUTN1 to OUTN3 taken together, as the top level joins them, so that the
-capacitance between drains of one side drops out.
+from ``signoff extract signoff/pa_array.toml pa_array`` (Magic, capacitance only, 6330 fF of wiring in all), for
+the 10 x 18.5 um cell. The joined drains are OUTP1 to OUTP3 and OUTN1 to OUTN3 taken together, as the top level
+joins them, so that the capacitance between drains of one side drops out.
 
 ==================  ==============  ============================================================
 Net                 Total (fF)      Largest part
 ==================  ==============  ============================================================
-P1, P2              220, 235        to the track two slots away (95 to 97 fF) and to VSSP
-P3 to P8            295 to 303      to the tracks two slots away on both sides (96 to 103 fF)
-P9, P10             241, 238        as P1 and P2
-OUTP1, OUTN1        267, 264        to OUTP2 or OUTN2 (135 and 139 fF)
-OUTP2 to OUTN3      378 to 382      to the neighbouring drains, and for OUTP3 and OUTN3 to the
-                                    shield (149 fF each)
-OUTP joined         468             74 fF of it to OUTN
-OUTN joined         447             74 fF of it to OUTP
-VBN                 1542            to VSSP (1075 fF), mostly the gate bars over the rails
-VCAS                553             to VSSP (350 fF)
+P1, P2              221, 236        to the track two slots away (96 to 97 fF) and to VSSP
+P3 to P8            296 to 305      to the tracks two slots away on both sides (96 to 104 fF)
+P9, P10             243, 240        as P1 and P2
+OUTP1, OUTN1        287, 281        to OUTP2 or OUTN2 (135 and 139 fF)
+OUTP2 to OUTN3      398 to 402      to the neighbouring drains, and for OUTP3 and OUTN3 to the
+                                    shield (149 and 150 fF)
+OUTP joined         528             78 fF of it to OUTN
+OUTN joined         503             78 fF of it to OUTP
+VBN                 1544            to VSSP (1080 fF), mostly the gate bars over the rails
+VCAS                622             to VSSP (407 fF)
 ==================  ==============  ============================================================
 
-Note that the joined drains carry about 0.45 pF each on top of the device junctions, where the budget prices
+Note that the joined drains carry about 0.5 pF each on top of the device junctions, where the budget prices
 0.2 pF at 1.3 dB of both peak density and rejection at n = 1.5. At the ratio of 2.4 that the package now uses, the
 transfer no longer falls with drain capacitance (the note on the output stage).
 
@@ -170,21 +171,54 @@ unit charge. The row weight_error holds the signed worst error of the 18 groups 
 shared_pulse_spread_pct, the spread of the charge per unit among the groups of different PAs that one pulse
 drives, which is set by the array alone.
 
-``signoff run signoff/pa_array.toml`` gave these figures on the extracted array, with the bias simulated from
-its schematic:
+``signoff run signoff/pa_array.toml`` gave these figures on the extracted array of the 36 um cascode, with the
+bias simulated from its schematic (the spec check took 90 s for the four corners):
 
 ==========  ====================  ===========================
 Corner      weight_error_pct      shared_pulse_spread_pct
 ==========  ====================  ===========================
-tt          -1.34                 0.38
-ss_hot      +0.42                 0.42
-ss_cold     -0.70                 0.36
-ff_cold     -1.96                 0.34
+tt          -1.27                 0.32
+ss_hot      +0.54                 0.37
+ss_cold     -0.64                 0.31
+ff_cold     -1.80                 0.27
 ==========  ====================  ===========================
 
-Each corner took about 8 minutes at one thread. The charge per unit rises with the number of units that a pulse
-switches at once. On the schematic at tt, VBN
-rose by 0.9 mV during a one-unit pulse and by 6.5 mV during a nine-unit pulse, and the charge per unit of P5 and
-P6 was 1.3% above that of P1 and P10. The row therefore misses on the schematic as well (-1.42% at tt,
-shared_pulse_spread_pct 0.30%, first pulse at 1.5 us), and it stands in ``signoff/pending``. With 2 ns pulses the error was -1.91% on
-the schematic and -1.94% on the first-cut extracted array at tt, so the layout adds little to it.
+The charge per unit rises with the number of units that a pulse switches at once: 1, 3, 6, 8, 9, 9, 8, 6, 3 and
+1 units for P1 to P10. At ff_cold the groups of PA 1 read -1.8% on P1 and +1.1% on P6, and those of PA 3 +0.7% on
+P5 and -1.5% on P10, while groups of different PAs on one pulse agree within 0.27%. On the schematic at tt, VBN
+rose by 0.9 mV during a one-unit pulse and by 6.5 mV during a nine-unit pulse. The row misses on the schematic as
+well (-1.42% at tt with the first cut of the bias), and it stands in ``signoff/pending``. With 2 ns pulses the
+error was -1.91% on the schematic and -1.94% on the first-cut extracted array at tt, so the layout adds little
+to it.
+
+Why the kick, and what it would take
+
+
+Between pulses a unit's switch is off and its source device sits in deep triode with no drain voltage. When the
+switch closes, the tail rises to the source device's saturation voltage, and the channel charge that its gate
+holds falls by about a third of Cox W L times its overdrive. That charge lands on VBN. Per unit of current the
+error is then about (2/3) N Cox W L / C(VBN) for N units switched, whatever the overdrive: it is set by the
+source area, which the unit-current sigma fixes, against all the capacitance on VBN. A decoupling capacitor
+takes the error down; the price is the settling of VBN at start-up, whose last part is an exponential of time
+constant C(VBN) / gm of the 6 um reference device at 100 uA.
+
+Three attempts, each a run of the array bench at ff_cold (its worst corner) on the extracted array, with an
+ideal capacitor added from VBN to VSSP in the run deck, and the start-up of VBN from bias and array alone (supply
+and IREF ramped from 10 to 210 ns, settled when within 1 mV of its value at 8 us):
+
+==============================================  ================  ======================================
+Bias                                            weight_error_pct  VBN settled (ff_cold / ss_cold / tt)
+==============================================  ================  ======================================
+60 pF of cap_cmim (the design)                  -1.81             0.92 / 1.32 / 0.98 us
+60 pF and 100 pF more                           -0.70             not run; between the rows
+60 pF and 150 pF more (a 13,000 um2 MOS         +0.52             2.28 / 2.41 / 2.65 us; with a start-up
+capacitor, 10 x 1 um units)                                       charger 2.04 / 2.19 / 2.43 us
+==============================================  ================  ======================================
+
+The first pulse of these runs came at 5 us, so that VBN had settled; at 2 us the second row read -1.10%. The
+start-up charger was an nMOS follower from VDDL into VBN, cut off by a detector on VBN once VBN passed a
+threshold; it saves only 0.2 us, because the slow part is the final exponential. With 150 pF more, VBN settles
+after cal_sar's first decision (16 cycles after reset, about 1.9 us in the whole-circuit runs), and VSTN follows
+VBN, so the search would trim a line that is still moving. Meeting the row needs either a later first decision
+(WAIT_CYCLES of 24 or more, which lengthens every whole-circuit run past the CI time) or a larger reference
+current than the 100 uA that the bench gives, and the row stays open.

@@ -100,7 +100,7 @@ stands on the list of open items, `signoff/pending`.
 | package | SPICE model | `spice/package.spice` | die pads, ANT, VDD, VSS and the board side of the signal pads |
 
 The leaf netlists are made by `make netlists` into `build/xschem/`. IREF is 100 uA from a bench reference, and a
-PA unit carries 17 times IREF. The balun ratio (secondary over half-primary turns) is 2.4, and the reasons for it,
+PA unit carries about 19 times IREF. The balun ratio (secondary over half-primary turns) is 2.4, and the reasons for it,
 the bond wires and the gate edge rate are in the package model and the note on the output stage.
 
 The array is drawn by `layout/pa_array.py` and checked by `signoff/pa_array.toml` (DRC, LVS, extraction and one
