@@ -84,7 +84,7 @@ let ant = v(ant)
 let clk = v(clock_src)
 let psup = v(vdd_pcb)*i(vmeasure)
 
-* highest |Vgs|, |Vgd| or |Vds| of any PA device and highest on-die rail, and what sets it
+* highest |Vgs|, |Vgd| or |Vds| of any PA device or tap-gate output device and highest on-die rail, and what sets it
 * Units of a group share their nodes' waveforms, so the first half stack of the first unit stands for the group.
 let vstress = 0*time
 let worst = 0
@@ -135,6 +135,21 @@ foreach part rail_vddl rail_vddd
     set worst_at = "$part"
   end
   let vstress = 0.5*(vstress + stress + abs(vstress - stress))
+end
+* the output devices of each tap gate drive a P line from VDDD and VSSD, and the line rings past both rails
+* on its edges (the P lines were read at ff_cold: P1 reached 1.375 V over VSSD as it fell)
+foreach line 1 2 3 4 5 6 7 8 9 10
+  let tap_nmos_vds = abs(v(xdut.p$line) - v(vssd))
+  let tap_pmos_vds = abs(v(xdut.vddd) - v(xdut.p$line))
+  foreach part tap_nmos_vds tap_pmos_vds
+    let stress = $part
+    let peak = vecmax(stress)
+    if peak > worst
+      let worst = peak
+      set worst_at = "tap gate of P$line $part"
+    end
+    let vstress = 0.5*(vstress + stress + abs(vstress - stress))
+  end
 end
 echo "device stress: highest is $&worst V, set by $worst_at"
 

@@ -220,3 +220,12 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
      - A 36 um cascode, whose overdrive sets the compliance, with 10% more unit current for the density that its
        drain diffusion costs. The centre frequency falls by about 50 MHz, to 3.819 GHz at tt.
      - Rows drain_headroom, peak_density and centre_frequency (pulser on the extracted array, every corner).
+   * - T15
+     - Found in this cut, by reading the P lines of the pulser at ff_cold: each P line rings past its driver's
+       rails on its edges, and P1 reached 1.375 V over the on-die VSSD as it fell, which the output nMOS of its
+       tap gate holds as Vds. The bench read PA devices and rails only, and gave 1.3202 V.
+     - High
+     - The bench now reads the output devices of every tap gate (P against VSSD and VDDD against P). The ring
+       itself is not mended in this cut; rows device_voltage and untrimmed_device_voltage stand open at ff_cold.
+     - Rows device_voltage and untrimmed_device_voltage (pulser and untrimmed, every corner); the run log names
+       the line and the device.

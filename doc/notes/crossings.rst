@@ -19,29 +19,50 @@ Slow and cold (ss, 1.08 V, -20 C, wcs) is the corner ss_cold of the specificatio
 Block benches
 -------------
 
-Each block's shortest bench ran once at each crossing without mismatch (``signoff sim
-signoff/crossings/crossings.toml BENCH --corner CORNER --samples 0``, commit 4e8bdd1, extracted array):
+Each block's shortest bench ran once at each crossing without mismatch (``make crossings``, which runs
+``signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER --samples 0``; commit f1ea72f, 36 um
+cascode, extracted array):
 
 ===================================  ==========  ==========  ===========
 Figure                               ff_hot_low  ss_hot_bcs  ff_cold_wcs
 ===================================  ==========  ==========  ===========
 calibration: chosen code (best)      18 (19)     5 (5)       20 (21)
-calibration: trim step, %            2.00        2.44        2.37
-calibration: smallest step, %        1.60        1.51        1.96
-line_mismatch: line rejection, dBc   -49.10      -49.35      -46.87
-line_mismatch: width error, ps       +6.08       -9.50       +14.79
-line_mismatch: odd against even, ps  0.40        0.39        0.42
-ratio: ratio error, %                0.0004      -0.0002     -0.0009
-ratio: unit current, mA              1.754       1.704       1.829
+calibration: trim step, %            2.00        2.45        2.39
+calibration: smallest step, %        1.62        1.53        1.99
+line_mismatch: line rejection, dBc   -49.14      -49.70      -47.11
+line_mismatch: width error, ps       +4.96       -12.35      +13.95
+line_mismatch: odd against even, ps  0.53        0.55        0.47
+ratio: ratio error, %                0.0004      -0.0005     -0.0009
+ratio: unit current, mA              1.934       1.879       2.032
 ===================================  ==========  ==========  ===========
 
 The search ends between codes 5 and 20, inside the bank with room at both ends, and every step stays under
 3.3%. The line bench runs at code 12, so its delay is not the calibrated one at these corners, and its widths
-hold within the 15 ps of the segment width row. The width at ff_cold_wcs lies 0.2 ps inside that row.
+hold within the 15 ps of the segment width row. The width at ff_cold_wcs lies 1 ps inside that row.
 
 Whole circuit
 -------------
 
-The pulser was started at the three crossings (commit 7dcbd45) beside a CI run, at the lowest priority, and each
-run stopped at signoff's 30-minute limit unfinished, so no whole-circuit figure exists at the crossings yet. Run
-alone, a pulser run on the extracted array takes about 19 minutes. The item stays in ``signoff/pending``.
+The same ``make crossings`` ran the pulser at the three crossings, each run alone on one thread (17 to 19
+minutes):
+
+===================================  ==========  ==========  ===========
+Figure                               ff_hot_low  ss_hot_bcs  ff_cold_wcs
+===================================  ==========  ==========  ===========
+rejection, dBc                       -46.66      -49.09      -46.11
+peak density, dBm/MHz                -46.02      -47.32      -45.64
+centre, GHz                          3.842       3.806       3.948
+bandwidth, GHz                       1.608       1.602       1.665
+mask margin, dB                      2.95        3.34        4.34
+average power, mW                    0.742       0.604       1.025
+lowest drain / compliance, V         0.683 /     0.652 /     0.889 /
+                                     0.614       0.601       0.716
+drain headroom, V                    0.069       0.051       0.173
+device voltage, V                    1.0801      1.0802      1.3202
+===================================  ==========  ==========  ===========
+
+Every row of the specification is met at the crossings. The centre frequency at ss_hot_bcs sits 6 MHz above its
+lower limit of 3.8 GHz: best-case passives make the drain and pad capacitance smaller, but the slow devices widen
+the segments, and the 36 um cascode costs about 50 MHz of centre at every corner (the note on the output stage).
+The device voltage of these runs reads the PA devices and the on-die rails only; the tap gates' output devices,
+which the bench reads since (the note on the ring of the P lines), were not read at the crossings.
