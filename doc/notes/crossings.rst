@@ -64,5 +64,8 @@ device voltage, V                    1.0801      1.0802      1.3202
 Every row of the specification is met at the crossings. The centre frequency at ss_hot_bcs sits 6 MHz above its
 lower limit of 3.8 GHz: best-case passives make the drain and pad capacitance smaller, but the slow devices widen
 the segments, and the 36 um cascode costs about 50 MHz of centre at every corner (the note on the output stage).
-The device voltage of these runs reads the PA devices and the on-die rails only; the tap gates' output devices,
-which the bench reads since (the note on the ring of the P lines), were not read at the crossings.
+The device voltage of these runs reads the PA devices and the on-die rails only. Run again at ff_cold_wcs with
+the bench that also reads the tap gates' output devices (commit d47d2f4, ``signoff sim
+signoff/crossings/crossings.toml pulser --corner ff_cold_wcs --samples 0``), the pulser read 1.3762 V, set by the
+output nMOS of the tap gate of P1 (the note on the ring of the P lines), with every other figure as above. The
+other two crossings run at 1.08 V and were not run again.
