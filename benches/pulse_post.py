@@ -15,11 +15,11 @@ from uwb_measure import (FIGURE_NAMES, WaveformError, crossings, integrate, lowe
 # Stack compliance by process, supply and temperature: the drain voltage at which a unit current is 1% below its
 # value at 1.2 V, from a DC sweep of pa_unit with the bias (the note on the PA array and bias)
 COMPLIANCE_V = {
-    ("tt", 1.2, 27): 0.614,
-    ("ss", 1.08, 85): 0.601,
-    ("ss", 1.08, -20): 0.481,
-    ("ff", 1.32, -20): 0.716,
-    ("ff", 1.08, 85): 0.614,
+    ("tt", 1.2, 27): 0.624,
+    ("ss", 1.08, 85): 0.624,
+    ("ss", 1.08, -20): 0.494,
+    ("ff", 1.32, -20): 0.722,
+    ("ff", 1.08, 85): 0.627,
 }
 
 PERIOD_S = 100e-9

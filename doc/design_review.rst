@@ -149,8 +149,8 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
      - The peak density sat 0.6 dB above -49 dBm/MHz at tt and ss_hot, and the drain headroom was 52 mV at
        ss_cold, with no room for extraction.
      - Medium
-     - Balun ratio 2.4, two pads of two wires on each drain, VCAS fed with 80 uA, and a 36 um unit cascode with
-       a unit current of about 19 times IREF, which keeps the drains above the stack's compliance at ss_hot;
+     - Balun ratio 2.4, two pads of two wires on each drain, VCAS fed with 80 uA, and a 30 um unit cascode with
+       a unit current of about 18 times IREF, which keeps the drains above the stack's compliance at ss_hot;
        the note on the output stage gives the runs.
      - Rows peak_density and drain_headroom (pulser on the extracted array, every corner).
    * - T5
@@ -217,9 +217,11 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
      - Found in this cut: with the 24 um cascode the lowest drain at ss_hot sat 47 mV under the stack's
        compliance.
      - Medium
-     - A 36 um cascode, whose overdrive sets the compliance, with 10% more unit current for the density that its
-       drain diffusion costs. The centre frequency falls by about 50 MHz, to 3.819 GHz at tt.
-     - Rows drain_headroom, peak_density and centre_frequency (pulser on the extracted array, every corner).
+     - A 30 um cascode, whose overdrive sets the compliance, with 5% more unit current for the density that its
+       drain diffusion costs. A 36 um cascode met the headroom with more room but cost 50 MHz of centre and
+       narrowed the segments at ss_cold past the 15 ps of row segment_width (CI run of commit 645c890).
+     - Rows drain_headroom, peak_density, centre_frequency and segment_width (pulser and line_mismatch on the
+       extracted array, every corner).
    * - T15
      - Found in this cut, by reading the P lines of the pulser at ff_cold: each P line rings past its driver's
        rails on its edges, and P1 reached 1.375 V over the on-die VSSD as it fell, which the output nMOS of its

@@ -31,10 +31,10 @@ DRAINS = ["OUTP1", "OUTN1", "OUTP2", "OUTN2", "OUTP3", "OUTN3"]
 # Cell pitch and the y of every horizontal feature inside a row, in um
 CELL_W = 10.0
 LOAD_W = 5.0
-ROW_H = 18.5
+ROW_H = 17.75
 RAIL = (0.15, 0.61)
 VBN_BAR = (8.66, 8.92)
-VCAS_BAR = (17.66, 17.92)
+VCAS_BAR = (16.91, 17.17)
 P_TRACK_Y0 = 2.7
 P_TRACK_PITCH = 0.5
 P_TRACK_W = 0.24
@@ -151,7 +151,7 @@ def half_stack_cell(drawing):
     cell = drawing.layout.create_cell("pa_half")
     source = Device(drawing, 0.4, 1.4, 56, 0.7, 8, 1.08, 0.7)
     switch = Device(drawing, 0.6, 9.9, 24, 0.13, 4, 0.51, 0.13)
-    cascode = Device(drawing, 3.9, 12.9, 36, 0.25, 8, 0.63, 0.25)
+    cascode = Device(drawing, 3.9, 12.9, 30, 0.25, 8, 0.63, 0.25)
     for device in (source, switch, cascode):
         drawing.place(cell, device.cell, device.x, device.y)
     drawing.place(cell, drawing.pcell("ptap1", w="9.4u", l="0.36u"), 0.3, 0.2)
@@ -163,7 +163,7 @@ def half_stack_cell(drawing):
     # Join the gates (VBN, switch gate, VCAS)
     gate_bar(drawing, cell, source, 8.58)
     gate_bar(drawing, cell, switch, 9.30, metal=True)
-    gate_bar(drawing, cell, cascode, 17.58)
+    gate_bar(drawing, cell, cascode, 16.83)
     drawing.square(cell, "Via1", P_STUB_X, 9.51)
     drawing.box(cell, "Metal2", P_STUB_X - 0.15, 9.36, P_STUB_X + 0.15, 9.66)
 

@@ -12,7 +12,7 @@ C {opin.sym} -600 -320 0 0 {name=p5 lab=VSTN}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=VDDL}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=VSSL}
 C {iopin.sym} -600 -260 0 0 {name=p8 lab=VSSP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M3 l=0.25u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M3 l=0.25u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=IREF}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=VCAS}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=reference_mid}
@@ -24,12 +24,12 @@ C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=VDDL}
 C {lab_pin.sym} 20 -120 0 0 {name=l7 lab=reference_tail}
 C {lab_pin.sym} 20 -150 0 0 {name=l8 lab=VSSP}
 T {one finger of the unit switch, held on} 50 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.7u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.7u w=6.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=reference_tail}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=IREF}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=VSSP}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=VSSP}
-T {6.0 um against the unit source's sixteen 7 um fingers, so a unit carries about 19 x IREF} 50 -20 0 0 0.2 0.2 {}
+T {6.3 um against the unit source's sixteen 7 um fingers, so a unit carries about 18 x IREF} 50 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 -150 0 0 {name=R1 w=2u l=0.3u model=rppd body=VSSP spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -180 0 0 {name=l13 lab=IREF}
 C {lab_pin.sym} -200 -120 0 0 {name=l14 lab=VBN}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 500 30 0 0 {name=l20 lab=VSSP}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C4 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 600 30 0 0 {name=l22 lab=VSSP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M4 l=0.7u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M4 l=0.7u w=2.52u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l23 lab=VSTP}
 C {lab_pin.sym} 780 0 0 0 {name=l24 lab=VBN}
 C {lab_pin.sym} 820 30 0 0 {name=l25 lab=VSSP}

@@ -50,12 +50,12 @@ C {lab_wire.sym} 20 -50 0 0 {name=l1 lab=mid_a}
 C {lab_wire.sym} 20 50 0 0 {name=l2 lab=tail_a}
 C {lab_wire.sym} 260 -50 0 0 {name=l3 lab=mid_b}
 C {lab_wire.sym} 260 50 0 0 {name=l4 lab=tail_b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M3A l=0.25u w=36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M3A l=0.25u w=30u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2A l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1A l=0.7u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -100 0 0 {name=M3B l=0.25u w=36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -100 0 0 {name=M3B l=0.25u w=30u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=M2B l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 100 0 0 {name=M1B l=0.7u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {cascode, 4.5 um fingers: its overdrive sets the compliance, 0.607 V at ss_hot against 0.670 V with 3 um} 380 -110 0 0 0.2 0.2 {}
+T {cascode, 3.75 um fingers: its overdrive sets the compliance, 0.624 V at ss_hot against 0.670 V with 3 um; 4.5 um narrowed the segments at ss_cold past 15 ps} 380 -110 0 0 0.2 0.2 {}
 T {switch, 0.45 pF a pulse line for nine units; a unit loses 2% of its current at ss_hot} 380 -10 0 0 0.2 0.2 {}
 T {source, WL 78 um2 a unit for about 0.35% current sigma, 7 um fingers as in the reference of bias} 380 90 0 0 0.2 0.2 {}

@@ -3,7 +3,7 @@ Output stage margins
 
 The unit current, the balun ratio and the drain bond wires set the peak density and the drain swing together.
 The output stage now uses a balun ratio of 2.4, two pads of two bond wires on each drain, a unit cascode of
-36 / 0.25 um a half stack, a unit current of about 19 times IREF and a VCAS that stays 20 mV below VDDL at
+30 / 0.25 um a half stack, a unit current of about 18 times IREF and a VCAS that stays 20 mV below VDDL at
 ss_hot.
 
 Failure
@@ -84,33 +84,43 @@ voltage at which the current falls 1% below its value at 1.2 V) showed that the 
 source, sets the compliance: at ss_hot it read 0.670 V with the 24 um cascode, 0.633 V with an 80 um source,
 0.575 V with a 36 um cascode and 0.543 V with a 48 um one. A wider cascode adds drain diffusion, which in the
 output-stage runs with ideal gate pulses lowered the peak density by 0.9 dB and the centre by 45 MHz at ss_hot
-(36 um). The unit current is therefore raised by 10% with it: the bias reference is 6.0 um instead of 6.6 um,
-the 40 uA mirror 2.4 um instead of 2.64 um, and the reference's cascode one 4.5 um finger of the unit's. A unit
-then carries 1.944 mA at tt (ratio bench, tt, no mismatch), and the compliance reads:
+(36 um), so the unit current rises with it.
 
-==========  ==============  ==============
-Corner      Compliance, V   Unit current
-==========  ==============  ==============
-tt          0.614           1.932 mA
-ss_hot      0.601           1.873 mA
-ss_cold     0.481           1.887 mA
-ff_cold     0.716           2.016 mA
-ff_hot_low  0.614           1.928 mA
-==========  ==============  ==============
+The first cut of the fix was a 36 um cascode with a 6.0 um bias reference (about 19 times IREF). Its pulser
+runs on the extracted array (commit f1ea72f, ``signoff sim signoff/uwb_pulser.toml pulser --corner C --samples
+0``) met the headroom everywhere (0.052 V at ss_hot, 0.151 V at ss_cold) with the peak density 1.7 dB inside its
+limits, but the centre fell by 45 to 50 MHz, to 3.819 GHz at tt, and the CI run of commit 645c890 found the
+segments at ss_cold 15.44 ps narrower than a stage (row segment_width, 15 ps): the larger mid node slows the
+turn-on of the unit current.
 
-These are the DC sweeps (unit current at 1.2 V on the drain), and bench pulser reads its compliance from them.
-Whole pulser runs on the extracted array of the 36 um cascode (``signoff sim signoff/uwb_pulser.toml pulser
---corner C --samples 0``, one corner a run):
+The design now takes the middle: a 30 um cascode (3.75 um fingers), a 6.3 um bias reference (about 18 times
+IREF), a 2.52 um 40 uA mirror and a 3.75 um reference cascode, one finger of the unit's. The compliance reads:
+
+==========  ==============  ====================================
+Corner      Compliance, V   Unit current at 1.2 V on the drain
+==========  ==============  ====================================
+tt          0.624           1.833 mA
+ss_hot      0.624           1.781 mA
+ss_cold     0.494           1.788 mA
+ff_cold     0.722           1.911 mA
+ff_hot_low  0.627           1.833 mA
+==========  ==============  ====================================
+
+These are the DC sweeps, and bench pulser reads its compliance from them. At code 12 without mismatch,
+line_mismatch reads segment widths of +8.66, -9.34, -14.10 and +14.10 ps at tt, ss_hot, ss_cold and ff_cold
+(``signoff sim signoff/uwb_pulser.toml line_mismatch --corner C --samples 0``, commit @COMMIT30@). Whole pulser
+runs on the extracted array of the 30 um cascode (``signoff sim signoff/uwb_pulser.toml pulser --corner C
+--samples 0``, commit @COMMIT30@, one corner a run):
 
 ==========  ==============  ==============  ===========  ===============  ==================  =============
 Corner      Peak, dBm/MHz   Rejection, dBc  Centre, GHz  Lowest drain, V  Drain headroom, V   Power, mW
 ==========  ==============  ==============  ===========  ===============  ==================  =============
-tt          -45.72          -47.26          3.819        0.779            0.165               0.824
-ss_hot      -47.30          -49.58          3.829        0.653            0.052               0.604
-ss_cold     -47.14          -48.69          3.829        0.632            0.151               0.593
-ff_cold     -45.44          -46.35          3.892        0.882            0.166               1.031
+tt          -45.74          -47.48          3.841        0.758            0.134               0.817
+ss_hot      -47.20          -49.94          3.852        0.645            0.021               0.599
+ss_cold     -47.06          -48.89          3.851        0.627            0.133               0.588
+ff_cold     -45.42          -46.25          3.912        0.855            0.133               1.022
 ==========  ==============  ==============  ===========  ===============  ==================  =============
 
-The drain headroom is met at every corner, and the peak density lies at least 1.7 dB inside both of its limits.
-The price is the centre frequency, which falls by 45 to 50 MHz with the drain diffusion, to 19 MHz above its
-lower limit at tt.
+The drain headroom is met at every corner, 21 mV at ss_hot, and the peak density lies at least 1.8 dB inside
+both of its limits. The centre frequency sits 41 MHz above its lower limit at tt, 20 MHz more than with the 36 um
+cascode, and the segment widths keep 0.9 ps inside their row at ss_cold and ff_cold.

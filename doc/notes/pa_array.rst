@@ -16,7 +16,7 @@ Device      W / L, fingers         Reason
 ==========  =====================  ===================================================================
 M1 source   112 / 0.7 um, 16       about 0.35% current sigma; 7 um fingers copy the bias reference
 M2 switch   96 / 0.13 um, 16       about 50 mV drop with 1.08 V on its gate
-M3 cascode  72 / 0.25 um, 16       4.5 um fingers: its overdrive sets the compliance (0.601 V at ss_hot,
+M3 cascode  60 / 0.25 um, 16       3.75 um fingers: its overdrive sets the compliance (0.624 V at ss_hot,
                                    against 0.670 V with 3 um fingers)
 ==========  =====================  ===================================================================
 
@@ -34,9 +34,9 @@ v(xarray.xpa2_group4_unit1.mid).
 Bias
 ----
 
-IREF is 100 uA from the bench, into a 6.0 / 0.7 um copy of the unit's source on VSSP whose gate is VBN, so every
-unit (sixteen 7 um fingers) carries about 19 times IREF. A 75 ohm resistor separates the IREF pad net from VBN, which
-carries 60 pF to VSSP besides about 50 pF of unit gates. A second mirror device (2.4 / 0.7 um) sinks 40 uA from
+IREF is 100 uA from the bench, into a 6.3 / 0.7 um copy of the unit's source on VSSP whose gate is VBN, so every
+unit (sixteen 7 um fingers) carries about 18 times IREF. A 75 ohm resistor separates the IREF pad net from VBN, which
+carries 60 pF to VSSP besides about 50 pF of unit gates. A second mirror device (2.52 / 0.7 um) sinks 40 uA from
 the pMOS diode that sets VSTP (8 / 0.5 um on VDDL), and a copy of that pMOS feeds the nMOS diode that sets VSTN
 (1 / 0.5 um on VSSL). The pMOS devices are 8 um wide so that the copy stays saturated at ss_hot. Each of VSTP and
 VSTN has 3 pF to its own rail. VCAS is a cascode-like diode on a wider diode, fed with 80 uA from VSTP, which keeps
@@ -47,18 +47,18 @@ Figures
 -------
 
 The unit current and the bias current come from the ratio bench on the extracted array without mismatch
-(``signoff sim signoff/uwb_pulser.toml ratio --corner tt --samples 0``, commit 2f75a94), the ratio error from the
-30 samples of the CI run of commit f70bed2, and the compliance (the lowest drain-to-VSSP voltage at which a
+(``signoff sim signoff/uwb_pulser.toml ratio --corner tt --samples 0``, commit @COMMIT30@), the ratio error from the
+30 samples of the CI run of commit @CI@, and the compliance (the lowest drain-to-VSSP voltage at which a
 unit's current is 1% below its value at 1.2 V on the drain) from DC sweeps of one unit with the bias (the note on
 the output stage).
 
 ================================================  ==========================================
 Figure                                            Value
 ================================================  ==========================================
-Unit current, tt                                  1.753 mA
-Bias supply current with IREF, tt                 0.189 mA
+Unit current, tt                                  1.844 mA
+Bias supply current with IREF, tt                 0.188 mA
 Ratio error, 30 samples at tt                     -0.86% to +1.01%, 3 sigma
-Compliance, tt / ss_hot / ss_cold / ff_cold       0.614 / 0.601 / 0.481 / 0.716 V
+Compliance, tt / ss_hot / ss_cold / ff_cold       0.624 / 0.624 / 0.494 / 0.722 V
 ================================================  ==========================================
 
 Note that the compliance is set by the slope of the output current more than by a knee. In the CI run the lowest
@@ -74,13 +74,13 @@ and ``make picture`` renders ``doc/pa_array_layout.png`` from it.
 
 .. image:: ../pa_array_layout.png
 
-Every half stack is one 10 x 18.5 um cell. The source device sits at the bottom over a substrate tie rail, and the
+Every half stack is one 10 x 17.75 um cell. The source device sits at the bottom over a substrate tie rail, and the
 switch and the cascode sit side by side above it. The devices are the schematic's: 56 / 0.7 um in 8 fingers,
-24 / 0.13 um in 4 and 36 / 0.25 um in 8. The 108 half stacks fill nine rows of twelve. A dummy half stack closes
+24 / 0.13 um in 4 and 30 / 0.25 um in 8. The 108 half stacks fill nine rows of twelve. A dummy half stack closes
 each row at both ends, and a full dummy row lies above and below, so every active half stack has the same
 neighbours. The 46 dummies are ordinary half stacks with the switch gate and the drain on VSSP, which is why the
 schematic holds 23 dummy units. The 36 gate-load devices (48 / 0.13 um, 8 fingers) stand in two rows of 18 below
-the array. The whole block is 183 x 240.5 um.
+the array. The whole block is 183 x 230.8 um.
 
 Placement
 ~~~~~~~~~
@@ -130,23 +130,23 @@ The planted fault ``tests/faults/pa_unit_drain_swapped.patch`` takes one OUTN1 h
 reports it.
 
 The capacitances below are the sums of every extracted capacitor on each net in ``build/extracted/pa_array.spice``
-from ``signoff extract signoff/pa_array.toml pa_array`` (Magic, capacitance only, 6330 fF of wiring in all), for
-the 10 x 18.5 um cell. The joined drains are OUTP1 to OUTP3 and OUTN1 to OUTN3 taken together, as the top level
+from ``signoff extract signoff/pa_array.toml pa_array`` (Magic, capacitance only, 6198 fF of wiring in all), for
+the 10 x 17.75 um cell. The joined drains are OUTP1 to OUTP3 and OUTN1 to OUTN3 taken together, as the top level
 joins them, so that the capacitance between drains of one side drops out.
 
 ==================  ==============  ============================================================
 Net                 Total (fF)      Largest part
 ==================  ==============  ============================================================
-P1, P2              221, 236        to the track two slots away (96 to 97 fF) and to VSSP
-P3 to P8            296 to 305      to the tracks two slots away on both sides (96 to 104 fF)
-P9, P10             243, 240        as P1 and P2
-OUTP1, OUTN1        287, 281        to OUTP2 or OUTN2 (135 and 139 fF)
-OUTP2 to OUTN3      398 to 402      to the neighbouring drains, and for OUTP3 and OUTN3 to the
+P1, P2              220, 235        to the track two slots away (96 to 97 fF) and to VSSP
+P3 to P8            295 to 304      to the tracks two slots away on both sides (96 to 104 fF)
+P9, P10             242, 239        as P1 and P2
+OUTP1, OUTN1        277, 272        to OUTP2 or OUTN2 (135 and 139 fF)
+OUTP2 to OUTN3      388 to 392      to the neighbouring drains, and for OUTP3 and OUTN3 to the
                                     shield (149 and 150 fF)
-OUTP joined         528             78 fF of it to OUTN
-OUTN joined         503             78 fF of it to OUTP
-VBN                 1544            to VSSP (1080 fF), mostly the gate bars over the rails
-VCAS                622             to VSSP (407 fF)
+OUTP joined         498             76 fF of it to OUTN
+OUTN joined         475             76 fF of it to OUTP
+VBN                 1542            to VSSP (1075 fF), mostly the gate bars over the rails
+VCAS                580             to VSSP (376 fF)
 ==================  ==============  ============================================================
 
 Note that the joined drains carry about 0.5 pF each on top of the device junctions, where the budget prices
@@ -171,21 +171,21 @@ unit charge. The row weight_error holds the signed worst error of the 18 groups 
 shared_pulse_spread_pct, the spread of the charge per unit among the groups of different PAs that one pulse
 drives, which is set by the array alone.
 
-``signoff run signoff/pa_array.toml`` gave these figures on the extracted array of the 36 um cascode, with the
-bias simulated from its schematic (the spec check took 90 s for the four corners):
+``signoff run signoff/pa_array.toml`` gave these figures on the extracted array of the 30 um cascode, with the
+bias simulated from its schematic (the spec check took about 70 s for the four corners):
 
 ==========  ====================  ===========================
 Corner      weight_error_pct      shared_pulse_spread_pct
 ==========  ====================  ===========================
-tt          -1.27                 0.32
-ss_hot      +0.54                 0.37
-ss_cold     -0.64                 0.31
-ff_cold     -1.80                 0.27
+tt          -1.27                 0.30
+ss_hot      +0.51                 0.35
+ss_cold     -0.64                 0.30
+ff_cold     -1.80                 0.26
 ==========  ====================  ===========================
 
 The charge per unit rises with the number of units that a pulse switches at once: 1, 3, 6, 8, 9, 9, 8, 6, 3 and
 1 units for P1 to P10. At ff_cold the groups of PA 1 read -1.8% on P1 and +1.1% on P6, and those of PA 3 +0.7% on
-P5 and -1.5% on P10, while groups of different PAs on one pulse agree within 0.27%. On the schematic at tt, VBN
+P5 and -1.5% on P10, while groups of different PAs on one pulse agree within 0.26%. On the schematic at tt, VBN
 rose by 0.9 mV during a one-unit pulse and by 6.5 mV during a nine-unit pulse. The row misses on the schematic as
 well (-1.42% at tt with the first cut of the bias), and it stands in ``signoff/pending``. With 2 ns pulses the
 error was -1.91% on the schematic and -1.94% on the first-cut extracted array at tt, so the layout adds little
@@ -202,7 +202,8 @@ source area, which the unit-current sigma fixes, against all the capacitance on 
 takes the error down; the price is the settling of VBN at start-up, whose last part is an exponential of time
 constant C(VBN) / gm of the 6 um reference device at 100 uA.
 
-Three attempts, each a run of the array bench at ff_cold (its worst corner) on the extracted array, with an
+Three attempts, each a run of the array bench at ff_cold (its worst corner) on the extracted array of the 36 um
+cascode (whose weight error was the same as now within 0.03%), with an
 ideal capacitor added from VBN to VSSP in the run deck, and the start-up of VBN from bias and array alone (supply
 and IREF ramped from 10 to 210 ns, settled when within 1 mV of its value at 8 us):
 
