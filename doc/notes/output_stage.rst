@@ -108,9 +108,9 @@ ff_hot_low  0.627           1.833 mA
 
 These are the DC sweeps, and bench pulser reads its compliance from them. At code 12 without mismatch,
 line_mismatch reads segment widths of +8.66, -9.34, -14.10 and +14.10 ps at tt, ss_hot, ss_cold and ff_cold
-(``signoff sim signoff/uwb_pulser.toml line_mismatch --corner C --samples 0``, commit @COMMIT30@). Whole pulser
+(``signoff sim signoff/uwb_pulser.toml line_mismatch --corner C --samples 0``, commit 3a332a3). Whole pulser
 runs on the extracted array of the 30 um cascode (``signoff sim signoff/uwb_pulser.toml pulser --corner C
---samples 0``, commit @COMMIT30@, one corner a run):
+--samples 0``, commit 3a332a3, one corner a run):
 
 ==========  ==============  ==============  ===========  ===============  ==================  =============
 Corner      Peak, dBm/MHz   Rejection, dBc  Centre, GHz  Lowest drain, V  Drain headroom, V   Power, mW

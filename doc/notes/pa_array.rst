@@ -47,7 +47,7 @@ Figures
 -------
 
 The unit current and the bias current come from the ratio bench on the extracted array without mismatch
-(``signoff sim signoff/uwb_pulser.toml ratio --corner tt --samples 0``, commit @COMMIT30@), the ratio error from the
+(``signoff sim signoff/uwb_pulser.toml ratio --corner tt --samples 0``, commit 3a332a3), the ratio error from the
 30 samples of the CI run of commit @CI@, and the compliance (the lowest drain-to-VSSP voltage at which a
 unit's current is 1% below its value at 1.2 V on the drain) from DC sweeps of one unit with the bias (the note on
 the output stage).
