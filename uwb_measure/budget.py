@@ -112,15 +112,15 @@ def simple_table(header, rows):
 
 
 # What the transistor benches read against each term: (term, allocation, figure, run)
-LINE_RUN = "line_mismatch, 30 samples at tt, code 12, extracted array, CI run of commit 7dcbd45"
+LINE_RUN = "line_mismatch, 30 samples at tt, code 12, extracted array, CI run of commit d8038c2"
 MEASURED = [
     ("Stage delay", "0.4% sigma", "0.63% median of 30 samples, 0.43% without mismatch", LINE_RUN),
-    ("Segment edge", "0.5 ps sigma", "1.91 ps median of 30 samples, 1.29 ps without mismatch", LINE_RUN),
-    ("Common segment width", "15 ps", "+8.3 to +10.2 ps", LINE_RUN),
-    ("Odd against even width", "1 ps", "-2.8 to +2.9 ps, 0.35 ps without mismatch", LINE_RUN),
+    ("Segment edge", "0.5 ps sigma", "1.89 ps median of 30 samples, 1.27 ps without mismatch", LINE_RUN),
+    ("Common segment width", "15 ps", "+7.5 to +9.4 ps", LINE_RUN),
+    ("Odd against even width", "1 ps", "-2.7 to +3.0 ps, 0.42 ps without mismatch", LINE_RUN),
     ("Package and extraction", "0.5 dB", "0.27 dB of peak density for 0.4 pF more a drain",
      "output-stage runs with ideal gate pulses, tt (the note on the output stage)"),
-    ("Line and tap gates, rejection", "all terms above", "-36.1 dBc median, -30.5 dBc worst of 30", LINE_RUN),
+    ("Line and tap gates, rejection", "all terms above", "-36.2 dBc median, -30.3 dBc worst of 30", LINE_RUN),
 ]
 
 

@@ -20,25 +20,25 @@ Block benches
 -------------
 
 Each block's shortest bench ran once at each crossing without mismatch (``make crossings``, which runs
-``signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER --samples 0``; commit f1ea72f, 36 um
+``signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER --samples 0``; commit 3a332a3, 30 um
 cascode, extracted array):
 
 ===================================  ==========  ==========  ===========
 Figure                               ff_hot_low  ss_hot_bcs  ff_cold_wcs
 ===================================  ==========  ==========  ===========
 calibration: chosen code (best)      18 (19)     5 (5)       20 (21)
-calibration: trim step, %            2.00        2.45        2.39
-calibration: smallest step, %        1.62        1.53        1.99
-line_mismatch: line rejection, dBc   -49.14      -49.70      -47.11
-line_mismatch: width error, ps       +4.96       -12.35      +13.95
-line_mismatch: odd against even, ps  0.53        0.55        0.47
-ratio: ratio error, %                0.0004      -0.0005     -0.0009
-ratio: unit current, mA              1.934       1.879       2.032
+calibration: trim step, %            2.00        2.44        2.45
+calibration: smallest step, %        1.61        1.51        1.92
+line_mismatch: line rejection, dBc   -49.51      -49.17      -46.94
+line_mismatch: width error, ps       +5.48       -10.97      +14.38
+line_mismatch: odd against even, ps  0.50        0.48        0.45
+ratio: ratio error, %                0.0004      -0.0003     -0.0009
+ratio: unit current, mA              1.840       1.787       1.926
 ===================================  ==========  ==========  ===========
 
 The search ends between codes 5 and 20, inside the bank with room at both ends, and every step stays under
 3.3%. The line bench runs at code 12, so its delay is not the calibrated one at these corners, and its widths
-hold within the 15 ps of the segment width row. The width at ff_cold_wcs lies 1 ps inside that row.
+hold within the 15 ps of the segment width row. The width at ff_cold_wcs lies 0.6 ps inside that row.
 
 Whole circuit
 -------------
@@ -49,23 +49,23 @@ minutes):
 ===================================  ==========  ==========  ===========
 Figure                               ff_hot_low  ss_hot_bcs  ff_cold_wcs
 ===================================  ==========  ==========  ===========
-rejection, dBc                       -46.66      -49.09      -46.11
-peak density, dBm/MHz                -46.02      -47.32      -45.64
-centre, GHz                          3.842       3.806       3.948
-bandwidth, GHz                       1.608       1.602       1.665
-mask margin, dB                      2.95        3.34        4.34
-average power, mW                    0.742       0.604       1.025
-lowest drain / compliance, V         0.683 /     0.652 /     0.889 /
-                                     0.614       0.601       0.716
-drain headroom, V                    0.069       0.051       0.173
-device voltage, V                    1.0801      1.0802      1.3202
+rejection, dBc                       -46.54      -49.84      -46.39
+peak density, dBm/MHz                -45.98      -47.22      -45.57
+centre, GHz                          3.864       3.830       3.969
+bandwidth, GHz                       1.623       1.614       1.677
+mask margin, dB                      3.34        3.73        4.27
+average power, mW                    0.735       0.600       1.016
+lowest drain / compliance, V         0.665 /     0.644 /     0.859 /
+                                     0.627       0.624       0.722
+drain headroom, V                    0.039       0.020       0.137
+device voltage, V                    1.1203      1.1277      1.3761
 ===================================  ==========  ==========  ===========
 
-Every row of the specification is met at the crossings. The centre frequency at ss_hot_bcs sits 6 MHz above its
-lower limit of 3.8 GHz: best-case passives make the drain and pad capacitance smaller, but the slow devices widen
-the segments, and the 36 um cascode costs about 50 MHz of centre at every corner (the note on the output stage).
-The device voltage of these runs reads the PA devices and the on-die rails only. Run again at ff_cold_wcs with
-the bench that also reads the tap gates' output devices (commit d47d2f4, ``signoff sim
-signoff/crossings/crossings.toml pulser --corner ff_cold_wcs --samples 0``), the pulser read 1.3762 V, set by the
-output nMOS of the tap gate of P1 (the note on the ring of the P lines), with every other figure as above. The
-other two crossings run at 1.08 V and were not run again.
+Every row is met at the crossings except the device voltage at ff_cold_wcs, which is set, as at ff_cold, by the
+output nMOS of the tap gate of P1 as the line rings past VSSD (the note on the ring of the P lines); that row
+stands open in ``signoff/pending``. The centre frequency at ss_hot_bcs sits 30 MHz above its lower limit of
+3.8 GHz: best-case passives make the drain and pad capacitance smaller, but the slow devices widen the segments.
+The drain headroom is smallest at ss_hot_bcs, 20 mV.
+
+The 36 um cascode of commit f1ea72f, run the same way, read centres of 3.842, 3.806 and 3.948 GHz and drain
+headroom of 0.069, 0.051 and 0.173 V at the three crossings.

@@ -54,6 +54,9 @@ delay cell.
    devices, and the CI run of commit 7dcbd45 read 9 of 30 misses (-46.0 to -30.5 dBc, median -36.1, edge sigma
    1.4 to 2.7 ps, odd against even width -2.8 to +2.9 ps).
 
+With the 30 um unit cascode and about 18 times IREF a unit, the CI run of commit d8038c2 read 9 of 30 misses
+(-46.3 to -30.3 dBc, median -36.2, edge sigma 1.5 to 2.8 ps, odd against even width -2.7 to +3.0 ps).
+
 After three attempts the row stays unmet and listed, with the edge sigma at the unit currents (1.9 ps median
 against the 0.5 ps of the budget) as the term left. The odd against even width over mismatch (up to 2.9 ps
 against 1 ps) is the other.

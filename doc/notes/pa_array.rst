@@ -48,7 +48,7 @@ Figures
 
 The unit current and the bias current come from the ratio bench on the extracted array without mismatch
 (``signoff sim signoff/uwb_pulser.toml ratio --corner tt --samples 0``, commit 3a332a3), the ratio error from the
-30 samples of the CI run of commit @CI@, and the compliance (the lowest drain-to-VSSP voltage at which a
+30 samples of the CI run of commit d8038c2, and the compliance (the lowest drain-to-VSSP voltage at which a
 unit's current is 1% below its value at 1.2 V on the drain) from DC sweeps of one unit with the bias (the note on
 the output stage).
 
@@ -57,13 +57,12 @@ Figure                                            Value
 ================================================  ==========================================
 Unit current, tt                                  1.844 mA
 Bias supply current with IREF, tt                 0.188 mA
-Ratio error, 30 samples at tt                     -0.86% to +1.01%, 3 sigma
+Ratio error, 30 samples at tt                     -0.96% to +0.96%, 3 sigma
 Compliance, tt / ss_hot / ss_cold / ff_cold       0.624 / 0.624 / 0.494 / 0.722 V
 ================================================  ==========================================
 
-Note that the compliance is set by the slope of the output current more than by a knee. In the CI run the lowest
-drain at ss_hot came to 0.639 V, 47 mV under the compliance, so the 9-unit segments lose a little more than 1% of
-their current at their deepest point.
+Note that the compliance is set by the slope of the output current more than by a knee. In the pulser run of
+commit 3a332a3 at ss_hot the lowest drain came to 0.645 V, 21 mV above the compliance.
 
 Layout
 ------

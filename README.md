@@ -19,47 +19,48 @@ REF --replica bufs--> phase_detector --EARLY--> cal_sar    bias <-- IREF (also s
 
 ## Results
 
-The figures below come from the CI run of commit 7dcbd45 (`.ci/run` on a clean clone with an empty home folder,
+The figures below come from the CI run of commit d8038c2 (`.ci/run` on a clean clone with an empty home folder,
 25.7 minutes on 8 cores), which ran `signoff run` on both configurations at the four corners of the
-specification (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -20 C, ff_cold 1.32 V -20 C). That run ended
-SIGNOFF FAIL on device_voltage at ff_cold, which was not yet listed. The CI run of commit f70bed2, which lists it
-and changes nothing that a bench simulates, ended SIGNOFF OPEN with exit 0 in 26.2 minutes. Every bench
-simulates the drawn PA array from its extraction (merged fingers, capacitance only) and the other blocks from
-their schematics. The mismatch rows come from 30 fixed-seed samples at tt. A figure in bold misses its limit and
-stands in `signoff/pending`.
+specification (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -20 C, ff_cold 1.32 V -20 C) and ended SIGNOFF
+OPEN on both, with exit 0. Every bench simulates the drawn PA array from its extraction (merged fingers,
+capacitance only) and the other blocks from their schematics. The mismatch rows come from 30 fixed-seed samples
+at tt. A figure in bold misses its limit and stands in `signoff/pending`. The commits after d8038c2 change
+documents, the error budget's measured figures and the text of `signoff/pending` only.
 
 | Row | Bench | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| rejection | pulser | at most -35 dBc | -47.75 | -50.13 | -48.98 | -46.10 |
-| peak_density | pulser | -49 to -43 dBm/MHz | -46.02 | -47.34 | -47.22 | -45.62 |
-| centre_frequency | pulser | 3.8 to 4.2 GHz | 3.865 | 3.880 | 3.876 | 3.937 |
-| bandwidth | pulser | at least 1 GHz | 1.654 | 1.640 | 1.653 | 1.681 |
-| function (mask margin) | pulser | at least 0 dB | 3.01 | 4.83 | 4.47 | 4.22 |
-| average_power | pulser | at most 1.2 mW, tt | 0.809 | | | |
-| drain_headroom (project) | pulser | at least 0 V | 0.105 | **-0.047** | 0.102 | 0.116 |
-| device_voltage (project) | pulser | at most 1.32 V | 1.2002 | 1.0801 | 1.0801 | **1.3202** |
-| rejection_stretch | pulser | at most -40 dBc, stretch | -47.75 | | | |
-| untrimmed_device_voltage (project) | untrimmed, code 15 | at most 1.32 V | 1.20 | 1.08 | 1.08 | 1.32 |
-| centre_untrimmed | untrimmed, code 15 | none, stretch | 3.862 | 2.888 | 2.950 | 4.757 |
+| rejection | pulser | at most -35 dBc | -47.48 | -49.94 | -48.89 | -46.25 |
+| peak_density | pulser | -49 to -43 dBm/MHz | -45.74 | -47.20 | -47.06 | -45.42 |
+| centre_frequency | pulser | 3.8 to 4.2 GHz | 3.841 | 3.852 | 3.851 | 3.912 |
+| bandwidth | pulser | at least 1 GHz | 1.631 | 1.619 | 1.633 | 1.658 |
+| function (mask margin) | pulser | at least 0 dB | 2.42 | 4.21 | 3.87 | 3.65 |
+| average_power | pulser | at most 1.2 mW, tt | 0.817 | | | |
+| drain_headroom (project) | pulser | at least 0 V | 0.134 | 0.021 | 0.133 | 0.133 |
+| device_voltage (project) | pulser | at most 1.32 V | 1.2574 | 1.1278 | 1.1436 | **1.3745** |
+| rejection_stretch | pulser | at most -40 dBc, stretch | -47.48 | | | |
+| untrimmed_device_voltage (project) | untrimmed, code 15 | at most 1.32 V | 1.2574 | 1.1368 | 1.1529 | **1.3745** |
+| centre_untrimmed | untrimmed, code 15 | none, stretch | 3.838 | 2.879 | 2.945 | 4.721 |
 | calibration_error | calibration | at most 1 code | 0 | 0 | 0 | 1 |
 | calibration_cycles | calibration | at most 32 | 21 | 21 | 21 | 21 |
-| trim_step (project) | calibration | at most 3.3% | 2.43% | 3.02% | 3.08% | 1.97% |
-| trim_monotonic (project) | calibration | at least 0% | 1.77% | 1.74% | 1.76% | 1.76% |
-| segment_width (project) | line_mismatch, code 12 | within 15 ps | +9.43 | -7.80 | -12.66 | +14.50 |
-| odd_even_width (project) | line_mismatch, code 12 | within 1 ps | 0.35 | 0.47 | 0.38 | 0.37 |
-| ratio_error | ratio, 30 samples | within 3%, 3 sigma | -0.86% to +1.01% | | | |
-| line_rejection (project) | line_mismatch, 30 samples | at most -35 dBc, each sample | **-46.0 to -30.5**, 9 of 30 miss | | | |
-| weight_error (pa_array) | array | within 1% | **-1.24** | 0.45 | -0.61 | **-1.79** |
+| trim_step (project) | calibration | at most 3.3% | 2.49% | 3.01% | 3.09% | 1.89% |
+| trim_monotonic (project) | calibration | at least 0% | 1.80% | 1.72% | 1.77% | 1.69% |
+| segment_width (project) | line_mismatch, code 12 | within 15 ps | +8.66 | -9.34 | -14.10 | +14.10 |
+| odd_even_width (project) | line_mismatch, code 12 | within 1 ps | 0.42 | 0.50 | 0.48 | 0.42 |
+| ratio_error | ratio, 30 samples | within 3%, 3 sigma | -0.96% to +0.96% | | | |
+| line_rejection (project) | line_mismatch, 30 samples | at most -35 dBc, each sample | **-46.3 to -30.3**, 9 of 30 miss | | | |
+| weight_error (pa_array) | array | within 1% | **-1.27** | 0.51 | -0.64 | **-1.80** |
 
-The search ends on codes 15, 4, 5 and 25 (best codes 15, 4, 5 and 26), a few codes inside the bank at every
-corner. The untrimmed run holds code 15, the code that the search picks at tt. The array row of
+The search ends on codes 15, 4, 5 and 24 (best codes 15, 4, 5 and 25), a few codes inside the bank at every
+corner. The untrimmed run holds code 15, the code that the search picks at tt. The device voltage at ff_cold is
+set by the output nMOS of a tap gate, whose P line rings past VSSD as it falls (the note on the ring of the P
+lines); until commit d47d2f4 the bench read only the PA devices and the on-die rails. The array row of
 `signoff/pa_array.toml` is judged on the array's extraction with the bias from its schematic, and signoff counts
 it as a schematic figure because the bias has no layout. The whole-circuit benches were not run on the schematic
 array for this cut, so how far the extraction moves each figure is not measured here. The note on the output
 stage gives the effect of drain capacitance with ideal gate pulses (0.27 dB of peak density for 0.4 pF more on
 each drain at tt). The open items, with their attempts, are in `signoff/pending`, and the crossings of the
-ranges in the note on crossings. The model, the logic bench, the reset test and the flow of cal_sar come with
-the next issue.
+ranges, where every row but the device voltage at ff_cold_wcs is met, in the note on crossings. The model, the
+logic bench, the reset test and the flow of cal_sar come with the next issue.
 
 ## Using it
 
@@ -100,7 +101,7 @@ stands on the list of open items, `signoff/pending`.
 | package | SPICE model | `spice/package.spice` | die pads, ANT, VDD, VSS and the board side of the signal pads |
 
 The leaf netlists are made by `make netlists` into `build/xschem/`. IREF is 100 uA from a bench reference, and a
-PA unit carries about 19 times IREF. The balun ratio (secondary over half-primary turns) is 2.4, and the reasons for it,
+PA unit carries about 18 times IREF. The balun ratio (secondary over half-primary turns) is 2.4, and the reasons for it,
 the bond wires and the gate edge rate are in the package model and the note on the output stage.
 
 The array is drawn by `layout/pa_array.py` and checked by `signoff/pa_array.toml` (DRC, LVS, extraction and one
