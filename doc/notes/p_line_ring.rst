@@ -3,8 +3,9 @@ Ring of the P lines past their rails
 
 The P lines, drains, antenna and VDDD of the pulser were read at ss_hot and ff_cold, the corners of the lowest
 drain and of the highest device voltage. The runs were the bench's own decks with a wrdata line added for the
-P lines, both drains, the antenna, VDDD, VSSD, VSSP, VBN and VCAS (commit f1ea72f, extracted array, one run a
-corner). Times are from the first launch after CAL_DONE.
+P lines, both drains, the antenna, VDDD, VSSD, VSSP, VBN and VCAS (extracted array, one run a corner), first
+for the 36 um cascode (commit f1ea72f) and again for the 30 um cascode of the design (commit 3a332a3), which
+read alike. The table gives the second. Times are from the first launch after CAL_DONE.
 
 What the waveforms show
 -----------------------
@@ -12,29 +13,30 @@ What the waveforms show
 ==========================  ==========================  ==========================
 Waveform                    ss_hot                      ff_cold
 ==========================  ==========================  ==========================
-P widths at VDD/2           118 to 128 ps (P10 least)   129 to 133 ps
-P high level                1.131 V (P1) to 1.031 V     1.375 V (P1) to 1.302 V
+P widths at VDD/2           117 to 127 ps (P10 least)   129 to 134 ps
+P high level                1.130 V (P1) to 1.030 V     1.371 V (P1) to 1.304 V
                             (P10)                       (P10)
-On-die VDDD - VSSD          sags from 1.080 to 1.043 V  sags from 1.320 to 1.259 V
+On-die VDDD - VSSD          sags from 1.080 to 1.042 V  sags from 1.320 to 1.259 V
                             over the burst              over the burst
-Drains against VSSP         0.656 to 1.37 V             0.885 to 1.76 V
-Antenna peak                0.533 V                     0.678 V
-VBN kick over the burst     about 5 mV                  about 5 mV
+Drains against VSSP         0.648 to 1.40 V             0.859 to 1.77 V
+Antenna peak                0.547 V                     0.673 V
+VBN kick over the burst     5 mV                        9 mV
 ==========================  ==========================  ==========================
 
 The antenna pulse has the expected shape: a small injecting lobe, the main cycles and a symmetric tail, with no
 ring after the burst. The drains swing about the supply as push-pull halves, and stay above the compliance
-(0.601 V at ss_hot). The VDDD bank sags over the burst and recovers over about 10 ns, so the later P lines are
+(0.624 V at ss_hot). The VDDD bank sags over the burst and recovers over about 10 ns, so the later P lines are
 lower, and at ss_hot P10 is 10 ps narrower than P1.
 
 Failure
 -------
 
-At ff_cold every P line overshoots its rail on its edges. P1 reached 1.375 V over the on-die VSSD as it fell,
-and P5 1.347 V. That voltage stands across the output nMOS of the tap gate, 55 mV above the 1.32 V that an lv
-device may hold. Bench pulser read only the PA devices and the on-die rails, and gave 1.3202 V, set by the
-VDDD rail. The ring is on the edge, where the large output devices' gate-drain capacitance couples the fast
-input edge of the last driver stage into the line, and the neighbouring P tracks couple about 100 fF to it.
+At ff_cold every P line overshoots its rail on its edges. P1 reached 1.375 V over the on-die VSSD as it fell (36
+um cascode; 1.3745 V in the CI run of commit d8038c2), and P5 1.347 V. That voltage stands across the output
+nMOS of the tap gate, 55 mV above the 1.32 V that an lv device may hold. Bench pulser read only the PA devices
+and the on-die rails, and gave 1.3202 V, set by the VDDD rail. The ring is on the edge, where the large output
+devices' gate-drain capacitance couples the fast input edge of the last driver stage into the line, and the
+neighbouring P tracks couple about 100 fF to it.
 
 Fix
 ---
