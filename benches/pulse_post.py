@@ -13,7 +13,7 @@ from uwb_measure import (FIGURE_NAMES, WaveformError, crossings, integrate, lowe
                          read_wrdata, window, worst_figures)
 
 # Stack compliance by process, supply and temperature: the drain voltage at which a unit current is 1% below its
-# value at 1.2 V, from a DC sweep of pa_unit with the bias (the note on the PA array and bias)
+# value at 1.2 V, from a DC sweep of pa_unit with the bias (the note on the output stage, third attempt)
 COMPLIANCE_V = {
     ("tt", 1.2, 27): 0.624,
     ("ss", 1.08, 85): 0.624,

@@ -79,12 +79,12 @@ The first row was run with the first cut's delay line, the others with the rewor
 Third attempt on the headroom: the cascode
 ------------------------------------------
 
-With the drains at 0.639 V at ss_hot the stack was 47 mV short. DC sweeps of one unit with the bias (the drain
-voltage at which the current falls 1% below its value at 1.2 V) showed that the cascode's overdrive, not the
-source, sets the compliance: at ss_hot it read 0.670 V with the 24 um cascode, 0.633 V with an 80 um source,
-0.575 V with a 36 um cascode and 0.543 V with a 48 um one. A wider cascode adds drain diffusion, which in the
-output-stage runs with ideal gate pulses lowered the peak density by 0.9 dB and the centre by 45 MHz at ss_hot
-(36 um), so the unit current rises with it.
+With the drains at 0.639 V at ss_hot the stack was 47 mV short. Scratch DC sweeps of one unit with the bias (not
+committed; the drain voltage at which the current falls 1% below its value at 1.2 V) showed that the cascode's
+overdrive, not the source, sets the compliance: at ss_hot it read 0.670 V with the 24 um cascode, 0.633 V with
+an 80 um source, 0.575 V with a 36 um cascode and 0.543 V with a 48 um one. A wider cascode adds drain
+diffusion, which in scratch output-stage runs with ideal gate pulses lowered the peak density by 0.9 dB and the
+centre by 45 MHz at ss_hot (36 um), so the unit current rises with it.
 
 The first cut of the fix was a 36 um cascode with a 6.0 um bias reference (about 19 times IREF). Its pulser
 runs on the extracted array (commit f1ea72f, ``signoff sim signoff/uwb_pulser.toml pulser --corner C --samples

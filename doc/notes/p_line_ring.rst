@@ -28,6 +28,13 @@ ring after the burst. The drains swing about the supply as push-pull halves, and
 (0.624 V at ss_hot). The VDDD bank sags over the burst and recovers over about 10 ns, so the later P lines are
 lower, and at ss_hot P10 is 10 ps narrower than P1.
 
+The untrimmed run at ff_cold (code 15, the deck of the CI run of commit d8038c2 with the same wrdata line) reads
+segments of 107 to 109 ps, a centre of 4.72 GHz as its figures say, drains from 0.895 to 1.80 V over VSSP, an
+antenna peak of 0.628 V, and the same overshoot of P1 (1.383 V against ground, 1.3745 V over VSSD). The array
+bench's P pulses and drain currents at ff_cold (its CI run) show each group's current turn on with a short
+spike as the mid node charges, settle flat for the 0.5 ns pulse and fall with the gate; the P lines there are
+driven through 50 ohm and stay within the supply.
+
 Failure
 -------
 

@@ -15,7 +15,7 @@ Units
 Device      W / L, fingers         Reason
 ==========  =====================  ===================================================================
 M1 source   112 / 0.7 um, 16       about 0.35% current sigma; 7 um fingers copy the bias reference
-M2 switch   96 / 0.13 um, 16       about 50 mV drop with 1.08 V on its gate
+M2 switch   48 / 0.13 um, 8        about 50 mV drop with 1.08 V on its gate
 M3 cascode  60 / 0.25 um, 16       3.75 um fingers: its overdrive sets the compliance (0.624 V at ss_hot,
                                    against 0.670 V with 3 um fingers)
 ==========  =====================  ===================================================================
@@ -201,18 +201,21 @@ source area, which the unit-current sigma fixes, against all the capacitance on 
 takes the error down; the price is the settling of VBN at start-up, whose last part is an exponential of time
 constant C(VBN) / gm of the 6 um reference device at 100 uA.
 
-Three attempts, each a run of the array bench at ff_cold (its worst corner) on the extracted array of the 36 um
-cascode (whose weight error was the same as now within 0.03%), with an
-ideal capacitor added from VBN to VSSP in the run deck, and the start-up of VBN from bias and array alone (supply
-and IREF ramped from 10 to 210 ns, settled when within 1 mV of its value at 8 us):
+Three attempts, each a scratch copy of the array bench's run deck at ff_cold (its worst corner) on the
+extracted array of the 36 um cascode (whose weight error was the same as the 30 um one's within 0.03%), with an
+ideal capacitor added from VBN to VSSP and the first pulse moved to 5 us. The start-up of VBN came from scratch
+decks of the bias of that cut (6.0 um reference) and the schematic array alone, with the supply and IREF
+ramped from 10 to 210 ns, and VBN counted as settled when within 1 mV of its value at 8 us. In those start-up
+decks the added capacitance was drawn as a 13,000 um2 MOS capacitor (sg13_lv_nmos units of 10 x 1 um, about
+150 pF at 0.5 V), and the charger as described below. None of these decks is committed.
 
 ==============================================  ================  ======================================
 Bias                                            weight_error_pct  VBN settled (ff_cold / ss_cold / tt)
 ==============================================  ================  ======================================
 60 pF of cap_cmim (the design)                  -1.81             0.92 / 1.32 / 0.98 us
 60 pF and 100 pF more                           -0.70             not run; between the rows
-60 pF and 150 pF more (a 13,000 um2 MOS         +0.52             2.28 / 2.41 / 2.65 us; with a start-up
-capacitor, 10 x 1 um units)                                       charger 2.04 / 2.19 / 2.43 us
+60 pF and 150 pF more                           +0.52             2.28 / 2.41 / 2.65 us; with a start-up
+                                                                  charger 2.04 / 2.19 / 2.43 us
 ==============================================  ================  ======================================
 
 The first pulse of these runs came at 5 us, so that VBN had settled; at 2 us the second row read -1.10%. The
