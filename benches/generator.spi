@@ -59,6 +59,18 @@ xlogic launch rstn early override_en override4 override3 override2 override1 ove
 .save v(xdut.xpa.xpa3_group4_unit1.mid_a) v(xdut.xpa.xpa3_group4_unit1.tail_a)
 .save v(xdut.xpa.xpa3_group5_unit1.mid_a) v(xdut.xpa.xpa3_group5_unit1.tail_a)
 .save v(xdut.xpa.xpa3_group6_unit1.mid_a) v(xdut.xpa.xpa3_group6_unit1.tail_a)
+* nodes of the tap gates, for the device-voltage figure
+.save v(pulse_en) v(xdut.xline.q0) v(xdut.xline.q1) v(xdut.xline.q2) v(xdut.xline.q3) v(xdut.xline.q4) v(xdut.xline.q5) v(xdut.xline.q6) v(xdut.xline.q7) v(xdut.xline.q8) v(xdut.xline.q9) v(xdut.xline.q10)
+.save v(xdut.xline.xg1.a1) v(xdut.xline.xg1.x) v(xdut.xline.xg1.n1) v(xdut.xline.xg1.n2) v(xdut.xline.xg1.y1) v(xdut.xline.xg1.y2) v(xdut.xline.xg1.y3) v(xdut.xline.xg1.y4)
+.save v(xdut.xline.xg2.a1) v(xdut.xline.xg2.x) v(xdut.xline.xg2.n1) v(xdut.xline.xg2.n2) v(xdut.xline.xg2.y1) v(xdut.xline.xg2.y2) v(xdut.xline.xg2.y3) v(xdut.xline.xg2.y4)
+.save v(xdut.xline.xg3.a1) v(xdut.xline.xg3.x) v(xdut.xline.xg3.n1) v(xdut.xline.xg3.n2) v(xdut.xline.xg3.y1) v(xdut.xline.xg3.y2) v(xdut.xline.xg3.y3) v(xdut.xline.xg3.y4)
+.save v(xdut.xline.xg4.a1) v(xdut.xline.xg4.x) v(xdut.xline.xg4.n1) v(xdut.xline.xg4.n2) v(xdut.xline.xg4.y1) v(xdut.xline.xg4.y2) v(xdut.xline.xg4.y3) v(xdut.xline.xg4.y4)
+.save v(xdut.xline.xg5.a1) v(xdut.xline.xg5.x) v(xdut.xline.xg5.n1) v(xdut.xline.xg5.n2) v(xdut.xline.xg5.y1) v(xdut.xline.xg5.y2) v(xdut.xline.xg5.y3) v(xdut.xline.xg5.y4)
+.save v(xdut.xline.xg6.a1) v(xdut.xline.xg6.x) v(xdut.xline.xg6.n1) v(xdut.xline.xg6.n2) v(xdut.xline.xg6.y1) v(xdut.xline.xg6.y2) v(xdut.xline.xg6.y3) v(xdut.xline.xg6.y4)
+.save v(xdut.xline.xg7.a1) v(xdut.xline.xg7.x) v(xdut.xline.xg7.n1) v(xdut.xline.xg7.n2) v(xdut.xline.xg7.y1) v(xdut.xline.xg7.y2) v(xdut.xline.xg7.y3) v(xdut.xline.xg7.y4)
+.save v(xdut.xline.xg8.a1) v(xdut.xline.xg8.x) v(xdut.xline.xg8.n1) v(xdut.xline.xg8.n2) v(xdut.xline.xg8.y1) v(xdut.xline.xg8.y2) v(xdut.xline.xg8.y3) v(xdut.xline.xg8.y4)
+.save v(xdut.xline.xg9.a1) v(xdut.xline.xg9.x) v(xdut.xline.xg9.n1) v(xdut.xline.xg9.n2) v(xdut.xline.xg9.y1) v(xdut.xline.xg9.y2) v(xdut.xline.xg9.y3) v(xdut.xline.xg9.y4)
+.save v(xdut.xline.xg10.a1) v(xdut.xline.xg10.x) v(xdut.xline.xg10.n1) v(xdut.xline.xg10.n2) v(xdut.xline.xg10.y1) v(xdut.xline.xg10.y2) v(xdut.xline.xg10.y3) v(xdut.xline.xg10.y4)
 
 .control
 * XSPICE would cut trtol to 1, which stalls the steps at the package's coupled windings
@@ -136,12 +148,65 @@ foreach part rail_vddl rail_vddd
   end
   let vstress = 0.5*(vstress + stress + abs(vstress - stress))
 end
-* the output devices of each tap gate drive a P line from VDDD and VSSD, and the line rings past both rails
-* on its edges (the P lines were read at ff_cold: P1 reached 1.375 V over VSSD as it fell)
+* every device of the tap gate of each P line: inputs A (tap k) and B (tap k-1) and EN, the AND of A, B and
+* EN (MAP/MAN, MXP*/MXN*), its four driver stages (MD1 to MD4) and the output stage (MD5) that drives the
+* line. Each stage's output rings past the rails on its edges by the Miller charge of the next edge (the
+* tap gates were read at ff_cold in the harness of tap_gates.py: P lines to 1.375 V, the AND's series node
+* 0.14 V below VSSD). A voltage is named by its device; pMOS and nMOS of one stage share the gate-drain
+* voltage, and a stage's gate-source voltages are the drain-source voltages of the stage before it.
+let g_hi = v(xdut.vddd)
+let g_lo = v(vssd)
+let g_en = v(pulse_en)
 foreach line 1 2 3 4 5 6 7 8 9 10
-  let tap_nmos_vds = abs(v(xdut.p$line) - v(vssd))
-  let tap_pmos_vds = abs(v(xdut.vddd) - v(xdut.p$line))
-  foreach part tap_nmos_vds tap_pmos_vds
+  let previous = $line - 1
+  set before = "$&previous"
+  let g_a = v(xdut.xline.q$line)
+  let g_b = v(xdut.xline.q$before)
+  let g_a1 = v(xdut.xline.xg{$line}.a1)
+  let g_x = v(xdut.xline.xg{$line}.x)
+  let g_n1 = v(xdut.xline.xg{$line}.n1)
+  let g_n2 = v(xdut.xline.xg{$line}.n2)
+  let g_y1 = v(xdut.xline.xg{$line}.y1)
+  let g_y2 = v(xdut.xline.xg{$line}.y2)
+  let g_y3 = v(xdut.xline.xg{$line}.y3)
+  let g_y4 = v(xdut.xline.xg{$line}.y4)
+  let g_p = v(xdut.p$line)
+  let map_vds = abs(g_hi - g_a1)
+  let map_vgs = abs(g_hi - g_a)
+  let ma_vgd = abs(g_a - g_a1)
+  let man_vds = abs(g_a1 - g_lo)
+  let man_vgs = abs(g_a - g_lo)
+  let mxp_vds = abs(g_hi - g_x)
+  let mxpa_vgd = abs(g_a1 - g_x)
+  let mxpb_vgs = abs(g_hi - g_b)
+  let mxb_vgd = abs(g_b - g_x)
+  let mxpe_vgs = abs(g_hi - g_en)
+  let mxpe_vgd = abs(g_en - g_x)
+  let mxnb_vds = abs(g_x - g_n1)
+  let mxnb_vgs = abs(g_b - g_n1)
+  let mxna_vds = abs(g_n1 - g_n2)
+  let mxna_vgs = abs(g_a1 - g_n2)
+  let mxna_vgd = abs(g_a1 - g_n1)
+  let mxne_vds = abs(g_n2 - g_lo)
+  let mxne_vgs = abs(g_en - g_lo)
+  let mxne_vgd = abs(g_en - g_n2)
+  let md1n_vgs = abs(g_x - g_lo)
+  let md1_vgd = abs(g_x - g_y1)
+  let md1p_vds = abs(g_hi - g_y1)
+  let md1n_vds = abs(g_y1 - g_lo)
+  let md2_vgd = abs(g_y1 - g_y2)
+  let md2p_vds = abs(g_hi - g_y2)
+  let md2n_vds = abs(g_y2 - g_lo)
+  let md3_vgd = abs(g_y2 - g_y3)
+  let md3p_vds = abs(g_hi - g_y3)
+  let md3n_vds = abs(g_y3 - g_lo)
+  let md4_vgd = abs(g_y3 - g_y4)
+  let md4p_vds = abs(g_hi - g_y4)
+  let md4n_vds = abs(g_y4 - g_lo)
+  let md5_vgd = abs(g_y4 - g_p)
+  let md5p_vds = abs(g_hi - g_p)
+  let md5n_vds = abs(g_p - g_lo)
+  foreach part map_vds map_vgs ma_vgd man_vds man_vgs mxp_vds mxpa_vgd mxpb_vgs mxb_vgd mxpe_vgs mxpe_vgd mxnb_vds mxnb_vgs mxna_vds mxna_vgs mxna_vgd mxne_vds mxne_vgs mxne_vgd md1n_vgs md1_vgd md1p_vds md1n_vds md2_vgd md2p_vds md2n_vds md3_vgd md3p_vds md3n_vds md4_vgd md4p_vds md4n_vds md5_vgd md5p_vds md5n_vds
     let stress = $part
     let peak = vecmax(stress)
     if peak > worst

@@ -227,7 +227,11 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
        rails on its edges, and P1 reached 1.375 V over the on-die VSSD as it fell, which the output nMOS of its
        tap gate holds as Vds. The bench read PA devices and rails only, and gave 1.3202 V.
      - High
-     - The bench now reads the output devices of every tap gate (P against VSSD and VDDD against P). The ring
-       itself is not mended in this cut; rows device_voltage and untrimmed_device_voltage stand open at ff_cold.
+     - The bench now reads every device of each line's tap gate, and names the line, the device and the voltage.
+       Three attempts on the output stage (slower gate edge, make before break, stacked output with fixed-gate
+       cascodes) took the line to 1.337 to 1.365 V in the tap-gate harness, but moved the overshoot to other
+       nodes, and every earlier stage of the gate rings past the rails as well. A static CMOS stage overshoots by
+       about C_gd (dV_in/dt) R_on whatever its size, and the limit is the top of the supply, so the rows are out of
+       reach without a driver rail below 1.32 V (note on the ring of the P lines), and stay unmet at ff_cold.
      - Rows device_voltage and untrimmed_device_voltage (pulser and untrimmed, every corner); the run log names
        the line and the device.

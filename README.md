@@ -126,8 +126,8 @@ finger the array has 3,368 devices, and an output-stage run took ten times as lo
 The pulser deck starts from a supply ramp fed through the package's supply and ground bond wires, releases reset
 as the ramp ends, lets cal_sar search in d_cosim, and ends two pulses after CAL_DONE. The search runs at reltol
 1e-3 and the emitted pulses at the project's 1e-4 (the note on time steps gives the reason). The pulser prints
-which PA or tap-gate output device and voltage, or which on-die rail, sets device_vmax_v. The line bench reads the segment edges from
-the six drain currents of the array. The calibration bench sweeps the codes without the package and the PA
+which PA device, device of a line's tap gate and voltage, or which on-die rail, sets device_vmax_v. The line bench
+reads the segment edges from the six drain currents of the array. The calibration bench sweeps the codes without the package and the PA
 array, and searches with the array in place, as its gate capacitance slows the bias. The spectrum code is the
 package `uwb_measure`, with its tests in `tests/`.
 
