@@ -15,9 +15,19 @@ JOBS ?= $(shell nproc)
 LEAVES := delay_cell tap_gate pa_unit bias phase_detector
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout extract picture sim bench mismatch crossings budget pytest signoff test clean
+.PHONY: all packages netlists rtl layout extract picture sim bench mismatch crossings budget pytest signoff test clean
 
 all: netlists rtl layout extract
+
+# Install the Python packages that the post scripts, tests and plots import
+PACKAGES := numpy pytest matplotlib
+packages: build/packages.stamp
+
+build/packages.stamp:
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	$(PYTHON) -c "import numpy, pytest, matplotlib"
+	@touch $@
 
 # Netlist the xschem leaf cells
 netlists: $(NETLISTS)
@@ -55,20 +65,20 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv
 	iverilog -g2012 -o $@ $<
 
 # Run the whole circuit at typical
-sim: all
+sim: all packages
 	signoff sim $(CONFIG) pulser --corner tt
 
 # Run one bench at one corner
-bench: all
+bench: all packages
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the line and ratio benches with 30 mismatch samples
-mismatch: all
+mismatch: all packages
 	signoff sim $(CONFIG) line_mismatch ratio --corner tt --samples 30 -j $(JOBS)
 
 # Run each block's shortest bench and the pulser at the crossings of the ranges, outside CI
 CROSSINGS := ff_hot_low ss_hot_bcs ff_cold_wcs
-crossings: all
+crossings: all packages
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	  for bench in line_mismatch ratio calibration pulser; do \
@@ -78,17 +88,17 @@ crossings: all
 	done; wait; grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.log
 
 # Regenerate the error budget document
-budget:
+budget: packages
 	$(PYTHON) -m uwb_measure.budget
 
-pytest:
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all packages
 	signoff run $(CONFIG) -j $(JOBS)
 
 # CI's test command: sign-off, the project's own tests, and the open items
-test: all
+test: all packages
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
 	$(PYTHON) -m pytest -q tests

@@ -63,7 +63,8 @@ device voltage, V                    1.1203      1.1277      1.3761
 
 Every row is met at the crossings except the device voltage at ff_cold_wcs, which is set, as at ff_cold, by the
 output nMOS of the tap gate of P1 as the line rings past VSSD (the note on the ring of the P lines); that row
-stands open in ``signoff/pending``. The centre frequency at ss_hot_bcs sits 30 MHz above its lower limit of
+stands open in ``signoff/pending``. These runs read the tap gates' output devices only; the bench has since read
+every device of those gates, which was not rerun at the crossings. The centre frequency at ss_hot_bcs sits 30 MHz above its lower limit of
 3.8 GHz: best-case passives make the drain and pad capacitance smaller, but the slow devices widen the segments.
 The drain headroom is smallest at ss_hot_bcs, 20 mV.
 

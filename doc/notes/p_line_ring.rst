@@ -135,3 +135,8 @@ Since this note, the pulser and untrimmed benches read every device of each line
 AND, the four driver stages and the output stage), not only its output devices, and name the line, the device
 and the voltage that set the figure. They do not read the delay cells, the phase detector, the bias, the dummy
 tap gates of taps 0 and 10, the reference path or the logic, whose stages ring in the same way.
+
+With that reading, bench pulser at ff_cold (commit 5d41fd2, run alone) gave 1.4207 V, set by the AND of the gate
+of P4, whose output x dips 0.10 V below VSSD while its EN device's gate sits at the supply, and bench untrimmed at
+ff_cold gave 1.3858 V, set by the first driver stage of the gate of P1. Their other figures were those of the CI
+run of commit d8038c2.

@@ -52,8 +52,9 @@ documents, the error budget's measured figures and the text of `signoff/pending`
 
 The search ends on codes 15, 4, 5 and 24 (best codes 15, 4, 5 and 25), a few codes inside the bank at every
 corner. The untrimmed run holds code 15, the code that the search picks at tt. The device voltage at ff_cold is
-set by the output nMOS of a tap gate, whose P line rings past VSSD as it falls (the note on the ring of the P
-lines); until commit d47d2f4 the bench read only the PA devices and the on-die rails. The array row of
+set by the tap gates, each of whose stages rings past its rails on its edges, which no static CMOS stage on a
+1.32 V rail avoids (the note on the ring of the P lines); until commit d47d2f4 the bench read only the PA devices
+and the on-die rails, and until commit 5d41fd2 only the tap gates' output devices. The array row of
 `signoff/pa_array.toml` is judged on the array's extraction with the bias from its schematic, and signoff counts
 it as a schematic figure because the bias has no layout. The whole-circuit benches were not run on the schematic
 array for this cut, so how far the extraction moves each figure is not measured here. The note on the output
@@ -66,7 +67,7 @@ logic bench, the reset test and the flow of cal_sar come with the next issue.
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and Icarus co-simulation (d_cosim, ivlng),
 xschem, Icarus Verilog 13, KLayout's Python module in `$PYTHON_EXE` (for the array layout), Python 3.11 with
-numpy and pytest, and `signoff`, the sign-off command of this workplace, which the project needs and does not
+pip, and `signoff`, the sign-off command of this workplace, which the project needs and does not
 contain. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed check
 stands on the list of open items, `signoff/pending`.
 
@@ -82,7 +83,9 @@ stands on the list of open items, `signoff/pending`.
 | `make crossings` | Runs the line, calibration, ratio and pulser benches at the crossings of the ranges, outside CI |
 | `make budget` | Regenerates the error budget document |
 
-`.ci/run` installs what CI uses, builds everything from source and calls `make test`.
+`make sim` and `make test` each build from source and first run `make packages`, which installs the Python
+packages that the post scripts, tests and plots import (numpy, pytest and matplotlib) with pip, once a build
+folder. `.ci/run` installs make if it is missing, checks the tools above and calls `make clean` and `make test`.
 
 ## Blocks
 
