@@ -40,6 +40,7 @@ xlogic launch rstn early override_en override4 override3 override2 override1 ove
 
 .save v(ant) v(cal_done) v(pulse_en) v(clock_src) v(vdd_pcb) i(vmeasure) v(outp) v(outn) v(vssp) v(xdut.vcas) v(xdut.vbn)
 .save v(xdut.vddl) v(vssl) v(xdut.vddd) v(vssd) v(precise)
+.save @r.xpackage.rbond_vddl[i] @r.xpackage.rbond_vddd[i] @r.xpackage.rtap[i]
 .save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10)
 .save v(xdut.xpa.xpa1_group1_unit1.mid_a) v(xdut.xpa.xpa1_group1_unit1.tail_a)
 .save v(xdut.xpa.xpa1_group2_unit1.mid_a) v(xdut.xpa.xpa1_group2_unit1.tail_a)
@@ -95,6 +96,11 @@ resume
 let ant = v(ant)
 let clk = v(clock_src)
 let psup = v(vdd_pcb)*i(vmeasure)
+
+* power by supply: each core rail through its bond wires, and the PA drains through the balun's centre tap
+let pvddl = -v(vdd_pcb)*@r.xpackage.rbond_vddl[i]
+let pvddd = -v(vdd_pcb)*@r.xpackage.rbond_vddd[i]
+let pdrain = -v(vdd_pcb)*@r.xpackage.rtap[i]
 
 * highest |Vgs|, |Vgd| or |Vds| of any PA device or tap-gate output device and highest on-die rail, and what sets it
 * Units of a group share their nodes' waveforms, so the first half stack of the first unit stands for the group.
