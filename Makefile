@@ -4,6 +4,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -15,7 +17,7 @@ JOBS ?= $(shell nproc)
 LEAVES := delay_cell tap_gate pa_unit bias phase_detector
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout extract picture sim bench mismatch crossings budget pytest signoff test clean
+.PHONY: all netlists rtl layout extract picture sim bench mismatch crossings flow budget pytest signoff test clean
 
 all: netlists rtl layout extract
 
@@ -76,6 +78,10 @@ crossings: all
 	      --out build/signoff/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
 	  done & \
 	done; wait; grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.log
+
+# Take cal_sar through the stock OpenROAD flow into build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # Regenerate the error budget document
 budget:
