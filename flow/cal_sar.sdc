@@ -31,8 +31,9 @@ set_output_delay -clock launch -min 0.0 [all_outputs]
 
 # Reset and override pins, asynchronous to LAUNCH
 # Their release is not timed against the clock. Only count[0] can change on the first falling edge after the
-# clear lifts, so a release inside the recovery window shortens the wait by one cycle at most. A path through
-# to an output also spends the output's 10 ns budget, so its bound is 5 ns more than the 10 ns to a clear.
+# clear lifts, so a release inside the recovery window moves the end of the wait by one cycle at most. A path
+# through to an output is bounded at 15 ns because the output's own 10 ns budget is taken from it, which leaves
+# 5 ns inside the block.
 set asynchronous [get_ports {rst_n override_en override_code[*]}]
 set_max_delay 10.0 -ignore_clock_latency -from $asynchronous -to [all_registers -async_pins]
 set_max_delay 15.0 -from $asynchronous -to [all_outputs]
