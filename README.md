@@ -65,7 +65,8 @@ logic bench, the reset test and the flow of cal_sar come with the next issue.
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and Icarus co-simulation (d_cosim, ivlng),
-xschem, Icarus Verilog 13, KLayout's Python module in `$PYTHON_EXE` (for the array layout), Python 3.11 with
+xschem, Icarus Verilog 13, KLayout's Python module in `$PYTHON_EXE` (for the array layout and the kit's DRC),
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in), Python 3.11 with
 numpy and pytest, and `signoff`, the sign-off command of this workplace, which the project needs and does not
 contain. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed check
 stands on the list of open items, `signoff/pending`.
@@ -79,6 +80,7 @@ stands on the list of open items, `signoff/pending`.
 | `make layout` | Draws the PA unit array (`build/gds/pa_array.gds`) |
 | `make extract` | Extracts the array and merges its fingers for the whole-circuit runs |
 | `make picture` | Redraws `doc/pa_array_layout.png` from the GDS |
+| `make flow` | Takes cal_sar through the kit's stock OpenROAD flow into `build/flow` and prints its slack and violations |
 | `make crossings` | Runs the line, calibration, ratio and pulser benches at the crossings of the ranges, outside CI |
 | `make budget` | Regenerates the error budget document |
 
@@ -121,6 +123,7 @@ finger the array has 3,368 devices, and an output-stage run took ten times as lo
 | ratio | deck, 30 mismatch samples | ratio_error_pct and each PA's error |
 | line_mismatch | deck, 30 mismatch samples | line_rejection_dbc, drain_rejection_dbc, stage and edge sigma, segment widths (odd, even, mean) at the unit currents |
 | array (pa_array) | deck, `benches/array_post.py` | weight_error_pct, the charge of each group against its weight |
+| flow | command, `flow/run.py` | worst_slack_ns, violations, the setup and hold slack at each corner, and each kind of violation |
 | tap_gates | script, `benches/tap_gates.py` | the tap gates on ideal taps, outside signoff |
 
 The pulser deck starts from a supply ramp fed through the package's supply and ground bond wires, releases reset
