@@ -2,8 +2,8 @@
 `timescale 1ns/1fs
 
 module delay_line_model #(
-    parameter string TABLE = "",
-    parameter string MISMATCH = "",
+    parameter TABLE = "",
+    parameter MISMATCH = "",
     parameter real BUFFER_NS = 0.060,
     parameter real FALL_NS = 0.020
 ) (

@@ -1,0 +1,133 @@
+// PA array model
+`timescale 1ns/1fs
+
+module pa_array_model #(
+    parameter BLOCKS = "",
+    parameter MISMATCH = "",
+    parameter real UNIT_UA = 1800.0,
+    parameter real RISE_NS = 0.030,
+    parameter real FALL_NS = 0.030,
+    parameter real STEP_NS = 0.001
+) (
+    input  wire [10:1] pulse,
+    output real        outp,
+    output real        outn
+);
+
+    // Units of groups 1 to 6 of each PA; PA m's group g follows pulse line 2m - 2 + g
+    function automatic int units(input int group);
+        return (group == 1 || group == 6) ? 1 : (group == 2 || group == 5) ? 3 : 5;
+    endfunction
+
+    real unit_ua [1:3][1:6];
+    real unit_error [1:3][1:6][1:5];
+    real group_ua [1:3][1:6];
+    real current [1:3][1:6];
+    real rise_ns, fall_ns;
+    string blocks_file;
+    string mismatch_file;
+
+    // Read "group PA GROUP unit_ua" and "edge rise_ps fall_ps" lines, or "unit PA GROUP UNIT error" lines
+    task automatic read_lines(input string path, input bit mismatch);
+        int handle, pa, group, unit, found;
+        real first, second;
+        string line;
+        handle = $fopen(path, "r");
+        if (handle == 0) $fatal(1, "pa_array_model: cannot open %s", path);
+        while ($fgets(line, handle) > 0) begin
+            if (!mismatch) begin
+                found = $sscanf(line, "group %d %d %f", pa, group, first);
+                if (found == 3 && pa >= 1 && pa <= 3 && group >= 1 && group <= 6) unit_ua[pa][group] = first;
+                found = $sscanf(line, "edge %f %f", first, second);
+                if (found == 2) begin
+                    rise_ns = first * 1e-3;
+                    fall_ns = second * 1e-3;
+                end
+            end else begin
+                found = $sscanf(line, "unit %d %d %d %f", pa, group, unit, first);
+                if (found == 4 && pa >= 1 && pa <= 3 && group >= 1 && group <= 6 && unit >= 1 && unit <= 5)
+                    unit_error[pa][group][unit] = first;
+            end
+        end
+        $fclose(handle);
+    endtask
+
+    // Sum the drains: odd groups on OUTP, even groups on OUTN
+    task automatic sum_drains();
+        real p, n;
+        p = 0.0;
+        n = 0.0;
+        for (int pa = 1; pa <= 3; pa++)
+            for (int group = 1; group <= 6; group++)
+                if (group % 2) p += current[pa][group];
+                else n += current[pa][group];
+        outp = p;
+        outn = n;
+    endtask
+
+    // Each group carries its units' currents
+    initial begin
+        outp = 0.0;
+        outn = 0.0;
+        rise_ns = RISE_NS;
+        fall_ns = FALL_NS;
+        for (int pa = 1; pa <= 3; pa++)
+            for (int group = 1; group <= 6; group++) begin
+                unit_ua[pa][group] = UNIT_UA;
+                current[pa][group] = 0.0;
+                for (int unit = 1; unit <= 5; unit++) unit_error[pa][group][unit] = 0.0;
+            end
+        blocks_file = BLOCKS;
+        void'($value$plusargs("blocks=%s", blocks_file));
+        if (blocks_file != "") read_lines(blocks_file, 1'b0);
+        mismatch_file = MISMATCH;
+        void'($value$plusargs("mismatch=%s", mismatch_file));
+        if (mismatch_file != "") read_lines(mismatch_file, 1'b1);
+        for (int pa = 1; pa <= 3; pa++)
+            for (int group = 1; group <= 6; group++) begin
+                group_ua[pa][group] = 0.0;
+                for (int unit = 1; unit <= units(group); unit++)
+                    group_ua[pa][group] += unit_ua[pa][group] * (1.0 + unit_error[pa][group][unit]);
+            end
+    end
+
+    // Ramp each group's current linearly over the edge time of its switch
+    // i(t) = I_group * (u(t - t_on) - u(t - t_off)), with u rising from 0 to 1 over the edge time.
+    for (genvar pa = 1; pa <= 3; pa++) begin : amplifier
+        for (genvar group = 1; group <= 6; group++) begin : switch_group
+            localparam int LINE = 2 * pa - 2 + group;
+            real turned_on, turned_off;
+
+            initial begin
+                turned_on = 0.0;
+                turned_off = 0.0;
+            end
+
+            always @(posedge pulse[LINE]) begin
+                int steps;
+                steps = (rise_ns / STEP_NS > 1.0) ? $rtoi(rise_ns / STEP_NS) : 1;
+                turned_off = 0.0;
+                for (int step = 1; step <= steps; step++) begin
+                    #(rise_ns / steps);
+                    turned_on = real'(step) / steps;
+                    current[pa][group] = group_ua[pa][group] * 1e-6 * (turned_on - turned_off);
+                    sum_drains();
+                end
+            end
+
+            always @(negedge pulse[LINE]) begin
+                int steps;
+                steps = (fall_ns / STEP_NS > 1.0) ? $rtoi(fall_ns / STEP_NS) : 1;
+                for (int step = 1; step <= steps; step++) begin
+                    #(fall_ns / steps);
+                    turned_off = real'(step) / steps;
+                    current[pa][group] = group_ua[pa][group] * 1e-6 * (turned_on - turned_off);
+                    sum_drains();
+                end
+                turned_on = 0.0;
+                turned_off = 0.0;
+            end
+        end
+    end
+
+endmodule
