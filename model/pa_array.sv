@@ -115,17 +115,22 @@ module pa_array_model #(
                 end
             end
 
+            // The edge from unknown to low at time zero finds the group off and is ignored
             always @(negedge pulse[LINE]) begin
                 int steps;
-                steps = (fall_ns / STEP_NS > 1.0) ? $rtoi(fall_ns / STEP_NS) : 1;
-                for (int step = 1; step <= steps; step++) begin
-                    #(fall_ns / steps);
-                    turned_off = real'(step) / steps;
-                    current[pa][group] = group_ua[pa][group] * 1e-6 * (turned_on - turned_off);
+                if (turned_on > 0.0) begin
+                    steps = (fall_ns / STEP_NS > 1.0) ? $rtoi(fall_ns / STEP_NS) : 1;
+                    for (int step = 1; step <= steps; step++) begin
+                        #(fall_ns / steps);
+                        turned_off = real'(step) / steps;
+                        current[pa][group] = group_ua[pa][group] * 1e-6 * (turned_on - turned_off);
+                        sum_drains();
+                    end
+                    turned_on = 0.0;
+                    turned_off = 0.0;
+                    current[pa][group] = 0.0;
                     sum_drains();
                 end
-                turned_on = 0.0;
-                turned_off = 0.0;
             end
         end
     end
