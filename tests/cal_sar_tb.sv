@@ -9,6 +9,9 @@ module cal_sar_tb;
     // Hold rst_n low from time zero with no edge on it, as under ivlng
     parameter bit START_IN_RESET = 1'b0;
 
+    // Take EARLY from the real-number model of the generator
+    parameter bit MODEL = 1'b0;
+
     localparam int DEFAULT_WAIT = 16;
     localparam int TIMEOUT = 32;
     localparam int MID_CODE = 16;
@@ -18,6 +21,9 @@ module cal_sar_tb;
 
     // REF comes 1.25 ns after launch and the latch takes about 0.1 ns more
     localparam real DECISION_DELAY = 1.35;
+
+    // Place REF a quarter step (about 7 ps) from the best code's delay, inside the detector's 10 ps window
+    localparam real REF_FRACTION = 0.25;
 
     logic       clk = 1'b0;
     logic       rst_n = ~START_IN_RESET;
@@ -43,7 +49,51 @@ module cal_sar_tb;
     bit         scramble = 1'b0;
     logic [4:0] launched;
 
-    if (WAIT_CYCLES == 0) begin : default_wait
+    string      side;
+    int         best;
+    real        ref_delay;
+    real        ten_stage [32];
+    real        detector_offset = 0.0;
+    bit         emitted = 1'b0;
+    logic       ruler_launch = 1'b0;
+    logic [4:0] ruler_code = 5'd0;
+    wire [10:0] ruler_tap;
+
+    if (MODEL) begin : model
+        logic        ref_edge = 1'b0;
+        wire         early_out;
+        wire real    outp;
+        wire real    outn;
+
+        uwb_pulser_model generator (
+            .launch(clk), .ref_edge(ref_edge), .rst_n(rst_n), .override_en(override_en),
+            .override_code(override_code), .trim(trim), .pulse_en(pulse_en), .cal_en(cal_en),
+            .cal_done(cal_done), .early(early_out), .outp(outp), .outn(outn)
+        );
+
+        // Switch each PA group in one step, as only the presence of drain current is read here
+        // Every emitted pulse otherwise costs about 25 ms of simulation in steps of 1 ps.
+        defparam generator.amplifier.STEP_NS = 1.0;
+
+        if (WAIT_CYCLES != 0) begin : set_wait
+            defparam generator.search.WAIT_CYCLES = WAIT_CYCLES;
+        end
+
+        // A second line times each code as the detector sees it
+        delay_line_model ruler (.launch(ruler_launch), .trim(ruler_code), .tap(ruler_tap));
+
+        always @(clk) ref_edge <= #(ref_delay) clk;
+
+        initial #1 detector_offset = generator.detector.offset_ns;
+
+        // Watch the drain currents
+        always @(outp, outn) begin
+            if (outp != 0.0 || outn != 0.0) begin
+                emitted = 1'b1;
+                if (watching && cal_done !== 1'b1 && override_en !== 1'b1) fail("pulse emitted before the search ended");
+            end
+        end
+    end else if (WAIT_CYCLES == 0) begin : default_wait
         cal_sar dut (
             .clk(clk), .rst_n(rst_n), .early(early), .override_en(override_en),
             .override_code(override_code), .trim(trim), .pulse_en(pulse_en),
@@ -61,13 +111,15 @@ module cal_sar_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // Decide as the delay line and detector would
-    always @(posedge clk) begin
-        launched = trim;
-        #(DECISION_DELAY);
-        if (scramble) begin
-            early = $random(seed) & 1;
-        end else if (cal_en) begin
-            early = (launched < target);
+    if (!MODEL) begin : decision
+        always @(posedge clk) begin
+            launched = trim;
+            #(DECISION_DELAY);
+            if (scramble) begin
+                early = $random(seed) & 1;
+            end else if (cal_en) begin
+                early = reads_early(launched);
+            end
         end
     end
 
@@ -96,11 +148,70 @@ module cal_sar_tb;
         end
     endtask
 
+    // Decide for one code as the delay line and detector should
+    // The model's detector reads early when REF comes at least its offset after tap 10.
+    function automatic bit reads_early(input int code);
+        if (MODEL) return ref_delay - ten_stage[code] >= detector_offset;
+        return code < target;
+    endfunction
+
+    function automatic int short_side_code();
+        for (int code = 31; code > 0; code--) begin
+            if (reads_early(code)) return code;
+        end
+        return 0;
+    endfunction
+
+    // Time every code on the ruler line, from tap 0 to tap 10
+    task automatic measure_codes();
+        real start;
+        for (int code = 0; code < 32; code++) begin
+            ruler_code = code[4:0];
+            #1 ruler_launch = 1'b1;
+            @(posedge ruler_tap[0]) start = $realtime;
+            @(posedge ruler_tap[10]) ten_stage[code] = $realtime - start;
+            #1 ruler_launch = 1'b0;
+            #2;
+        end
+        for (int code = 1; code < 32; code++) begin
+            if (ten_stage[code] <= ten_stage[code - 1]) begin
+                fail($sformatf("the model's delay falls from code %0d to %0d", code - 1, code));
+            end
+        end
+        $display("MODEL ten-stage delay %0.4f ns at code 0, %0.4f ns at code 31, detector offset %0.4f ns",
+                 ten_stage[0], ten_stage[31], detector_offset);
+    endtask
+
+    function automatic real distance_from_reference(input int code);
+        return (ten_stage[code] > ref_delay) ? ten_stage[code] - ref_delay : ref_delay - ten_stage[code];
+    endfunction
+
+    // Place REF a fraction of a step above or below the delay of the best code
+    task automatic place_reference(input int code);
+        int neighbour = (side == "below") ? ((code > 0) ? code - 1 : 1) : ((code < 31) ? code + 1 : 30);
+        real step = (ten_stage[code] > ten_stage[neighbour]) ? ten_stage[code] - ten_stage[neighbour]
+                                                             : ten_stage[neighbour] - ten_stage[code];
+        ref_delay = ten_stage[code] + ((side == "below") ? -REF_FRACTION : REF_FRACTION) * step;
+        best = 0;
+        for (int other = 1; other < 32; other++) begin
+            if (distance_from_reference(other) < distance_from_reference(best)) best = other;
+        end
+        target = best;
+        if (best != code) fail($sformatf("REF at %0.4f ns is nearest code %0d, not %0d", ref_delay, best, code));
+        $display("MODEL REF %0.4f ns after launch, %s code %0d (%0.4f ns)", ref_delay, side, code, ten_stage[code]);
+    endtask
+
+    // Aim the search at a crossing, or in the model at a best code
+    task automatic aim(input int requested);
+        if (MODEL) place_reference(requested);
+        else target = requested;
+    endtask
+
     // Reference search from the largest code that read early
     function automatic int reference_code(input int steps);
         int result = 0;
         for (int step = 0; step < steps; step++) begin
-            if ((result | (MID_CODE >> step)) < target) begin
+            if (reads_early(result | (MID_CODE >> step))) begin
                 result = result | (MID_CODE >> step);
             end
         end
@@ -143,19 +254,25 @@ module cal_sar_tb;
     task automatic check_full_search();
         int expected;
         run_search(1, end_edge);
-        expected = (target > 0) ? target - 1 : 0;
+        expected = short_side_code();
         if (wait_cycles + 5 <= TIMEOUT && trim !== expected[4:0]) begin
             fail($sformatf("search ended at %0d, not on the short side of the crossing (%0d)", trim, expected));
+        end
+        if (MODEL && wait_cycles + 5 <= TIMEOUT && (int'(trim) > best + 1 || int'(trim) < best - 1)) begin
+            fail($sformatf("search ended at %0d, more than one code from the best code %0d", trim, best));
         end
         $display("DONE %s target %0d wait %0d code %0d, cal_done on falling edge %0d", scenario, target,
                  wait_cycles, trim, done_edge);
     endtask
 
+    // Check the held code, and in the model that every launch emits a pulse
     task automatic check_held(input int code);
         scramble = 1'b1;
         for (int k = 1; k <= HELD_EDGES; k++) begin
+            @(posedge clk) emitted = 1'b0;
             @(negedge clk);
             #5 expect_outputs($sformatf("held edge %0d", k), code, 1'b1, 1'b0, 1'b1);
+            if (MODEL && !emitted) fail($sformatf("no pulse emitted on held edge %0d", k));
         end
         scramble = 1'b0;
     endtask
@@ -199,11 +316,13 @@ module cal_sar_tb;
     initial begin
         if (!$value$plusargs("scenario=%s", scenario)) scenario = "search";
         if (!$value$plusargs("target=%d", requested_target)) requested_target = 20;
-        target = requested_target;
+        if (!$value$plusargs("side=%s", side)) side = "above";
         wait_cycles = (WAIT_CYCLES == 0) ? DEFAULT_WAIT : WAIT_CYCLES;
         end_edge = (wait_cycles + 5 < TIMEOUT) ? wait_cycles + 5 : TIMEOUT;
         decisions = (end_edge > wait_cycles) ? end_edge - wait_cycles : 1;
-        $display("START %s target %0d wait %0d", scenario, target, wait_cycles);
+        $display("START %s target %0d wait %0d", scenario, requested_target, wait_cycles);
+        if (MODEL) measure_codes();
+        aim(requested_target);
 
         if (scenario == "search") begin
             pulse_reset();
@@ -212,7 +331,7 @@ module cal_sar_tb;
         end else if (scenario == "rerun") begin
             pulse_reset();
             check_full_search();
-            target = 31 - target;
+            aim(31 - requested_target);
             pulse_reset();
             check_full_search();
             check_held(final_code());

@@ -109,3 +109,42 @@ delay line and detector as early = (code < target), decided 1.35 ns after each r
 launched. It runs every target from 0 to 31 and checks, after every edge, the trial codes, the edge of cal_done
 and the hold after the search. It also runs waits of 1 to 40 cycles, four of which end by the time-out, and
 override before, during and after the search. Any unknown or floating output after reset is a failure.
+
+The logic bench (bench ``logic``, ``python3 benches/logic.py search``) compiles the same testbench with MODEL
+set, so that EARLY comes from the real-number model of the generator, with cal_sar inside it, in place of the
+comparison. A second delay line model times every code from tap 0 to tap 10, as the detector compares them,
+from the model's typical table. REF is then placed a quarter step (about 7 ps) above or below the delay of the
+chosen best code, inside the detector's 10 ps window. Besides the checks above, the bench requires that the
+search ends within one code of the best code and on the short side of the crossing, that no drain current flows
+before cal_done rises unless override_en is high, and that every launch after the search emits a pulse. It
+prints the sum of the failures of these cases:
+
+=============================================================================  =====
+Cases                                                                          Runs
+=============================================================================  =====
+search, every best code from 0 to 31, REF above and below                      64
+second reset (rerun), best codes 0, 9, 22 and 31, REF above and below          8
+reset held from time zero, search and override before it, best code 15         2
+time-out, waits of 27, 29, 31, 32 and 40 cycles, best codes 0, 15, 16 and 31   20
+override in the six scenarios, best codes 0, 1, 15, 16, 30 and 31, both sides  72
+=============================================================================  =====
+
+The PA model switches each group in one step in this bench, because only the presence of drain current is read.
+
+The reset test (bench ``logic_reset``, ``python3 benches/logic.py reset``) runs five copies of cal_sar side by
+side in tests/cal_sar_reset_tb.sv and counts the output bits that read X or Z at any edge or output change after
+reset is asserted, up to 6 us:
+
+==================  ===========================================================================================
+Case                Stimulus
+==================  ===========================================================================================
+power_up            every input low from time zero and rst_n without an edge, checked from the first falling
+                    edge of clk
+no_clock            rst_n falls while clk is stopped, checked 1 ns later
+override_held       override_en high with code 11 through reset and for 1 us after its release
+early_unknown       early reads X through reset and the wait
+second_reset        reset asserted again during the search and after it
+==================  ===========================================================================================
+
+The planted fault tests/faults/cal_sar_last_decision.patch leaves the last decision of a search unstored, so
+that the LSB stays 1. Signoff applies it to a copy of the project and requires the logic bench to fail.

@@ -121,6 +121,8 @@ finger the array has 3,368 devices, and an output-stage run took ten times as lo
 | ratio | deck, 30 mismatch samples | ratio_error_pct and each PA's error |
 | line_mismatch | deck, 30 mismatch samples | line_rejection_dbc, drain_rejection_dbc, stage and edge sigma, segment widths (odd, even, mean) at the unit currents |
 | array (pa_array) | deck, `benches/array_post.py` | weight_error_pct, the charge of each group against its weight |
+| logic | command, `benches/logic.py search`, no corners | failures, cases, checks: cal_sar around the real-number model in Icarus |
+| logic_reset | command, `benches/logic.py reset`, no corners | unknown_outputs: cal_sar after reset in Icarus |
 | tap_gates | script, `benches/tap_gates.py` | the tap gates on ideal taps, outside signoff |
 
 The pulser deck starts from a supply ramp fed through the package's supply and ground bond wires, releases reset
