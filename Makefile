@@ -15,7 +15,8 @@ JOBS ?= $(shell nproc)
 LEAVES := delay_cell tap_gate pa_unit bias phase_detector
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout extract picture sim bench mismatch crossings budget pytest signoff test clean
+.PHONY: all netlists rtl layout extract picture sim bench mismatch crossings budget model-tables model-calibration \
+	model-yield pytest signoff test clean
 
 all: netlists rtl layout extract
 
@@ -76,6 +77,18 @@ crossings: all
 	      --out build/signoff/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
 	  done & \
 	done; wait; grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.log
+
+# Run the model bench at every corner and keep each corner's delay table and block figures under model/corners
+model-tables: all
+	JOBS=$(JOBS) $(PYTHON) benches/model_records.py tables
+
+# Record the model's trim search at every target with every corner's delay table, outside CI
+model-calibration: rtl
+	JOBS=$(JOBS) $(PYTHON) benches/model_records.py calibration
+
+# Record the model's rejection yield against -35 dBc over mismatch drawn from the line and ratio benches, outside CI
+model-yield: all
+	JOBS=$(JOBS) $(PYTHON) benches/model_records.py yield
 
 # Regenerate the error budget document
 budget:

@@ -1,21 +1,26 @@
 // Delay line model
 `timescale 1ns/1fs
 
+
+// The buffer and emission defaults are the model bench's figures at tt
 module delay_line_model #(
     parameter TABLE = "",
     parameter MISMATCH = "",
-    parameter real BUFFER_NS = 0.060,
-    parameter real FALL_NS = 0.020
+    parameter real BUFFER_NS = 0.102,
+    parameter real FALL_NS = 0.020,
+    parameter real EMISSION_SCALE = 1.013
 ) (
     input  wire        launch,
     input  wire  [4:0] trim,
-    output logic [10:0] tap
+    output logic [10:0] tap,
+    input  wire        pulse_en
 );
 
     real typical_ps [0:31];
     real stage_ns [0:31];
     real stage_error [0:10];
     real buffer_ns;
+    real emission_scale;
     string table_file;
     string mismatch_file;
 
@@ -32,6 +37,11 @@ module delay_line_model #(
             if (line.substr(0, 5) == "buffer") begin
                 found = $sscanf(line, "buffer %f", value);
                 if (found == 1) buffer_ns = value * 1e-3;
+                continue;
+            end
+            if (line.substr(0, 7) == "emission") begin
+                found = $sscanf(line, "emission %f", value);
+                if (found == 1) emission_scale = value;
                 continue;
             end
             found = $sscanf(line, "%d %f", code, value);
@@ -69,6 +79,7 @@ module delay_line_model #(
         };
         tap = '0;
         buffer_ns = BUFFER_NS;
+        emission_scale = EMISSION_SCALE;
         foreach (stage_ns[code]) stage_ns[code] = typical_ps[code] * 1e-3;
         foreach (stage_error[stage]) stage_error[stage] = 0.0;
         table_file = TABLE;
@@ -80,12 +91,15 @@ module delay_line_model #(
     end
 
     // Time every tap from the code held at the launch edge
-    // Stage 0 is the launch stage, so tap 0 has the slope of every later tap.
+    // Stage 0 is the launch stage, so tap 0 has the slope of every later tap. The table holds the line as the
+    // search sees it. While PULSE_EN is high the stages are slower by the emission scale, which the transistors
+    // show once the tap gates are enabled and the PA switches (a PULSE_EN left open reads as low).
     always @(posedge launch) begin
-        real elapsed;
+        real elapsed, stage;
         elapsed = buffer_ns;
+        stage = stage_ns[trim] * ((pulse_en === 1'b1) ? emission_scale : 1.0);
         for (int k = 0; k <= 10; k++) begin
-            elapsed += stage_ns[trim] * (1.0 + stage_error[k]);
+            elapsed += stage * (1.0 + stage_error[k]);
             tap[k] <= #(elapsed) 1'b1;
         end
     end

@@ -7,7 +7,8 @@ module pa_array_model #(
     parameter real UNIT_UA = 1800.0,
     parameter real RISE_NS = 0.030,
     parameter real FALL_NS = 0.030,
-    parameter real STEP_NS = 0.001
+    parameter real STEP_NS = 0.001,
+    parameter int SHAPE_POINTS = 400
 ) (
     input  wire [10:1] pulse,
     output real        outp,
@@ -24,10 +25,14 @@ module pa_array_model #(
     real group_ua [1:3][1:6];
     real current [1:3][1:6];
     real rise_ns, fall_ns;
+    real rise_shape [0:SHAPE_POINTS-1];
+    real fall_shape [0:SHAPE_POINTS-1];
+    int  rise_points, fall_points;
     string blocks_file;
     string mismatch_file;
 
-    // Read "group PA GROUP unit_ua" and "edge rise_ps fall_ps" lines, or "unit PA GROUP UNIT error" lines
+    // Read "group PA GROUP unit_ua", "edge rise_ps fall_ps" and "rise|fall K share" lines, or "unit PA GROUP UNIT
+    // error" lines
     task automatic read_lines(input string path, input bit mismatch);
         int handle, pa, group, unit, found;
         real first, second;
@@ -42,6 +47,16 @@ module pa_array_model #(
                 if (found == 2) begin
                     rise_ns = first * 1e-3;
                     fall_ns = second * 1e-3;
+                end
+                found = $sscanf(line, "rise %d %f", unit, first);
+                if (found == 2 && unit >= 0 && unit < SHAPE_POINTS) begin
+                    rise_shape[unit] = first;
+                    if (unit + 1 > rise_points) rise_points = unit + 1;
+                end
+                found = $sscanf(line, "fall %d %f", unit, first);
+                if (found == 2 && unit >= 0 && unit < SHAPE_POINTS) begin
+                    fall_shape[unit] = first;
+                    if (unit + 1 > fall_points) fall_points = unit + 1;
                 end
             end else begin
                 found = $sscanf(line, "unit %d %d %d %f", pa, group, unit, first);
@@ -71,6 +86,8 @@ module pa_array_model #(
         outn = 0.0;
         rise_ns = RISE_NS;
         fall_ns = FALL_NS;
+        rise_points = 0;
+        fall_points = 0;
         for (int pa = 1; pa <= 3; pa++)
             for (int group = 1; group <= 6; group++) begin
                 unit_ua[pa][group] = UNIT_UA;
@@ -91,8 +108,15 @@ module pa_array_model #(
             end
     end
 
-    // Ramp each group's current linearly over the edge time of its switch
-    // i(t) = I_group * (u(t - t_on) - u(t - t_off)), with u rising from 0 to 1 over the edge time.
+    // Switch each group's current along its edge shape
+    // i(t) = I_group * (r(t - t_on) - f(t - t_off)). r and f rise from 0 to 1: the measured shares of a unit's
+    // current turned on and off, one point a STEP_NS, or straight ramps over the edge times where none are given.
+    function automatic real share(input bit rising, input int step, input int steps);
+        if (rising && rise_points > 0) return rise_shape[step < rise_points ? step : rise_points - 1];
+        if (!rising && fall_points > 0) return fall_shape[step < fall_points ? step : fall_points - 1];
+        return real'(step) / steps;
+    endfunction
+
     for (genvar pa = 1; pa <= 3; pa++) begin : amplifier
         for (genvar group = 1; group <= 6; group++) begin : switch_group
             localparam int LINE = 2 * pa - 2 + group;
@@ -105,24 +129,26 @@ module pa_array_model #(
 
             always @(posedge pulse[LINE]) begin
                 int steps;
-                steps = (rise_ns / STEP_NS > 1.0) ? $rtoi(rise_ns / STEP_NS) : 1;
+                steps = (rise_points > 0) ? rise_points : (rise_ns / STEP_NS > 1.0) ? $rtoi(rise_ns / STEP_NS) : 1;
                 turned_off = 0.0;
                 for (int step = 1; step <= steps; step++) begin
-                    #(rise_ns / steps);
-                    turned_on = real'(step) / steps;
+                    #((rise_points > 0) ? STEP_NS : rise_ns / steps);
+                    turned_on = share(1'b1, step, steps);
                     current[pa][group] = group_ua[pa][group] * 1e-6 * (turned_on - turned_off);
                     sum_drains();
                 end
+                turned_on = 1.0;
             end
 
             // The edge from unknown to low at time zero finds the group off and is ignored
             always @(negedge pulse[LINE]) begin
                 int steps;
                 if (turned_on > 0.0) begin
-                    steps = (fall_ns / STEP_NS > 1.0) ? $rtoi(fall_ns / STEP_NS) : 1;
+                    steps = (fall_points > 0) ? fall_points
+                          : (fall_ns / STEP_NS > 1.0) ? $rtoi(fall_ns / STEP_NS) : 1;
                     for (int step = 1; step <= steps; step++) begin
-                        #(fall_ns / steps);
-                        turned_off = real'(step) / steps;
+                        #((fall_points > 0) ? STEP_NS : fall_ns / steps);
+                        turned_off = share(1'b0, step, steps);
                         current[pa][group] = group_ua[pa][group] * 1e-6 * (turned_on - turned_off);
                         sum_drains();
                     end

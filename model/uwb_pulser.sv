@@ -30,10 +30,10 @@ module uwb_pulser_model #(
     // The detector compares tap 10 with tap 0 of the copy: TAP10 and REFD each pass one more stage and the same
     // buffers, so their difference is the same, and the detector's resolve delay is counted from this edge.
     delay_line_model #(.TABLE(TABLE), .MISMATCH(MISMATCH)) line (
-        .launch(launch), .trim(trim), .tap(tap)
+        .launch(launch), .trim(trim), .tap(tap), .pulse_en(pulse_en)
     );
     delay_line_model #(.TABLE(TABLE)) reference (
-        .launch(ref_edge), .trim(trim), .tap(reference_tap)
+        .launch(ref_edge), .trim(trim), .tap(reference_tap), .pulse_en(1'b0)
     );
 
     phase_detector_model detector (
