@@ -1,7 +1,6 @@
 // Delay line model
 `timescale 1ns/1fs
 
-
 // The buffer and emission defaults are the model bench's figures at tt
 module delay_line_model #(
     parameter TABLE = "",

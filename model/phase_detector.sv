@@ -1,7 +1,6 @@
 // Phase detector model
 `timescale 1ns/1fs
 
-
 // The defaults are the model bench's figures at tt, the resolve delays counted from the reference path's tap 0
 module phase_detector_model #(
     parameter real OFFSET_NS = 0.0051,
