@@ -22,7 +22,7 @@ module cal_sar_tb;
     // REF comes 1.25 ns after launch and the latch takes about 0.1 ns more
     localparam real DECISION_DELAY = 1.35;
 
-    // Place REF a quarter step (about 7 ps) from the best code's delay, inside the detector's 10 ps window
+    // Place REF a quarter step (about 7 ps) from the best code's delay, inside the detector's window
     localparam real REF_FRACTION = 0.25;
 
     logic       clk = 1'b0;
@@ -80,7 +80,7 @@ module cal_sar_tb;
         end
 
         // A second line times each code as the detector sees it
-        delay_line_model ruler (.launch(ruler_launch), .trim(ruler_code), .tap(ruler_tap));
+        delay_line_model ruler (.launch(ruler_launch), .trim(ruler_code), .tap(ruler_tap), .pulse_en(1'b0));
 
         always @(clk) ref_edge <= #(ref_delay) clk;
 

@@ -110,14 +110,15 @@ launched. It runs every target from 0 to 31 and checks, after every edge, the tr
 and the hold after the search. It also runs waits of 1 to 40 cycles, four of which end by the time-out, and
 override before, during and after the search. Any unknown or floating output after reset is a failure.
 
-The logic bench (bench ``logic``, ``python3 benches/logic.py search``) compiles the same testbench with MODEL
-set, so that EARLY comes from the real-number model of the generator, with cal_sar inside it, in place of the
-comparison. A second delay line model times every code from tap 0 to tap 10, as the detector compares them,
-from the model's typical table. REF is then placed a quarter step (about 7 ps) above or below the delay of the
-chosen best code, inside the detector's 10 ps window. Besides the checks above, the bench requires that the
-search ends within one code of the best code and on the short side of the crossing, that no drain current flows
-before cal_done rises unless override_en is high, and that every launch after the search emits a pulse. It
-prints the sum of the failures of these cases:
+The logic bench (bench ``logic``, ``python3 benches/logic.py search``) compiles the same testbench with MODEL set,
+so that EARLY comes from the real-number model of the generator, with cal_sar inside it, in place of the
+comparison. A second delay line model times every code from tap 0 to tap 10 with PULSE_EN low, as the detector
+compares them, from the model's typical table. REF is then placed a quarter step (about 7 ps) above or below the
+delay of the chosen best code, inside the detector's window, where the latch takes longer to decide. The expected
+decisions allow for the detector's offset, which the bench reads from the model. Besides the checks above, the
+bench requires that the search ends within one code of the best code and on the short side of the crossing, that no
+drain current flows before cal_done rises unless override_en is high, and that every launch after the search emits
+a pulse. It prints the sum of the failures of these cases:
 
 =============================================================================  =====
 Cases                                                                          Runs
