@@ -17,7 +17,8 @@ JOBS ?= $(shell nproc)
 LEAVES := delay_cell tap_gate pa_unit bias phase_detector
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all packages netlists rtl layout extract picture sim bench mismatch crossings flow budget pytest signoff test clean
+.PHONY: all packages netlists rtl layout extract picture sim bench mismatch crossings flow budget model-tables \
+	model-calibration model-yield pytest signoff test clean
 
 all: netlists rtl layout extract
 
@@ -92,6 +93,18 @@ crossings: all packages
 # Take cal_sar through the stock OpenROAD flow into build/flow
 flow:
 	$(PYTHON) flow/run.py
+
+# Run the model bench at every corner and keep each corner's delay table and block figures under model/corners
+model-tables: all
+	JOBS=$(JOBS) $(PYTHON) benches/model_records.py tables
+
+# Record the model's trim search at every target with every corner's delay table, outside CI
+model-calibration: rtl
+	JOBS=$(JOBS) $(PYTHON) benches/model_records.py calibration
+
+# Record the model's rejection yield against -35 dBc over mismatch drawn from the line and ratio benches, outside CI
+model-yield: all
+	JOBS=$(JOBS) $(PYTHON) benches/model_records.py yield
 
 # Regenerate the error budget document
 budget: packages
