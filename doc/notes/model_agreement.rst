@@ -34,6 +34,21 @@ transistors each group's current moves when the other groups' switches turn on a
 VCAS and the ground return). A tail of 400 ps on the falling shape and the measured stage-to-stage profile
 of the line each moved the model by under 1 dB and did not close the gap.
 
+The model bench at the other corners (make model-tables, runs of this branch) reads:
+
+=========  =====================  ==========================  ===========  ====
+Corner     Model, dBc             Transistors, dBc            Difference   Code
+=========  =====================  ==========================  ===========  ====
+tt         -51.76                 -47.45                      4.31         15
+ss_hot     -45.10                 -50.41                      5.31         4
+ss_cold    -47.18                 -49.57                      2.40         5
+ff_cold    -46.47                 -46.23                      0.23         24
+=========  =====================  ==========================  ===========  ====
+
+The difference takes both signs, and with the planted fault of half a bank unit the tt run read 0.05 dB (model
+-48.18, transistors -48.23 dBc). The model follows the peak density and the code at every corner, but its
+rejection is not yet a prediction of the transistors' within 2 dB.
+
 Open
 ----
 
