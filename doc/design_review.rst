@@ -235,3 +235,23 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
        reach without a driver rail below 1.32 V (note on the ring of the P lines), and stay unmet at ff_cold.
      - Rows device_voltage and untrimmed_device_voltage (pulser and untrimmed, every corner); the run log names
        the line and the device.
+   * - T16
+     - Found while building the model: a line launched from rest runs about 7% slower than one that has launched
+       before (ten-stage delay at code 16, 1.362 ns on the first launch and 1.268 ns on the fourth, against
+       1.272 ns in the calibration sweep), because the floating plates of the bank's open switches start at the
+       supply. Bench line_mismatch launches once from rest, so its code 12 stands for a slower line than the
+       generator's, which launches every 100 ns.
+     - Medium
+     - The model bench's unit run launches four times and reads the last. Bench line_mismatch is unchanged in
+       this cut: it still reads the segments of a first launch, at a code that gives the calibrated stage on
+       that launch.
+     - Model bench (unit run); note on model agreement.
+   * - T18
+     - The first constraints of cal_sar bounded the paths from the asynchronous pins (reset and override) at 5 ns,
+       and OpenSTA took the output's 10 ns budget off that bound, so the flow read -5.83 ns of slack. With pins on
+       all four edges the clock pin sat beside the power ring's via stack, and the router took 89 s to clear one
+       spacing marker.
+     - Low
+     - Separate bounds: 10 ns from those pins to a flop's clear and 15 ns to an output. Pins on the top and bottom
+       edges only (routing in 9 s).
+     - Rows logic_slack and logic_violations (bench flow); note on the physical design of cal_sar.
