@@ -76,8 +76,9 @@ xearly early_rx_load early vddd 0 sg13g2_buf_1
 """
 
 
-def sweep_deck(header, netlist, vdd):
-    """One launch at each code, 0 to 31, after one launch to settle, with the trim bits set by kit buffers.
+def sweep_deck(header, netlist, vdd, codes=range(32)):
+    """One launch at each code, 0 to 31 or the codes given, after one launch to settle, with the trim bits set by kit
+    buffers.
 
     A switch that turns on while a starved node is held only by its reset pMOS dumps the charge of its floating
     plate onto that node and can send a false edge down the line, so each new code is applied 4.5 ns after a
@@ -92,11 +93,12 @@ def sweep_deck(header, netlist, vdd):
     lines = [f"* trim sweep at {vdd} V", common(header, netlist, vdd, array=False), f".option reltol={SWEEP_RELTOL}"]
     lines.append("vboard vdd_board 0 {supply}\nrsl vdd_board vddl 0.5\nrsd vdd_board vddd 0.5")
     lines.append(f"iref vdd_board iref {IREF_UA}u\n")
+    codes = list(codes)
     for bit in range(5):
-        points = ["0 0"]
-        for code in range(1, 32):
+        points = [f"0 {vdd if codes[0] >> bit & 1 else 0:g}"]
+        for number, code in enumerate(codes[1:], 1):
             level = vdd if code >> bit & 1 else 0
-            start = (code + 1) * period + 4.5
+            start = (number + 1) * period + 4.5
             points.append(f"{start:g}n {points[-1].split()[-1]} {start + 0.1:g}n {level:g}")
         lines.append(f"vtrim{bit} trim_src{bit} 0 pwl({' '.join(points)})")
         lines.append(f"rtrim{bit} trim_src{bit} trim_in{bit} 1k")
@@ -107,12 +109,12 @@ def sweep_deck(header, netlist, vdd):
     lines.append("rlaunch launch_src launch 50")
     lines.append(f"vref ref_src 0 pulse(0 {{supply}} {period + TARGET_S * 1e9:g}n 50p 50p {SWEEP_HIGH_NS - 0.05:g}n {period}n)")
     lines.append("rref ref_src ref 50")
-    stop = 34 * period
+    stop = (len(codes) + 2) * period
     lines.append(f".tran 1p {stop}n 0 1n")
-    for code in range(32):
-        lines.append(f".meas tran delay{code} trig v(xdut.xline.q0) val={{supply/2}} rise={code + 2} "
-                     f"targ v(xdut.xline.q10) val={{supply/2}} rise={code + 2}")
-        lines.append(f".meas tran early{code} find v(early) at={(code + 2) * period + period * 0.6:g}n")
+    for number, code in enumerate(codes):
+        lines.append(f".meas tran delay{code} trig v(xdut.xline.q0) val={{supply/2}} rise={number + 2} "
+                     f"targ v(xdut.xline.q10) val={{supply/2}} rise={number + 2}")
+        lines.append(f".meas tran early{code} find v(early) at={(number + 2) * period + period * 0.6:g}n")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,8 +34,11 @@ DETECTOR_WINDOW_PS = 20
 DRAIN_FREQUENCY_HZ = 4e9
 UNIT_LAUNCHES = 4
 SHAPE_LEAD_PS = 40
-SHAPE_POINTS = 120
+SHAPE_TAIL_PS = 1500
 UNIT_PERIOD_NS = 40
+
+RUNS_AT_ONCE = 3
+SWEEP_PARTS = (range(0, 11), range(11, 22), range(22, 32))
 
 # Package run: the model's two pulses are moved to these launches; the model bench writes each window from
 # MODEL_LEAD_NS before its launch
@@ -58,15 +62,15 @@ def kit_cells():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
-def sweep_deck(header, netlist, vdd):
-    """The calibration bench's sweep, with the launch buffer and the reference path's output measured too."""
-    text = calibration.sweep_deck(header, netlist, vdd)
+def sweep_deck(header, netlist, vdd, codes):
+    """The calibration bench's sweep over some codes, with the launch buffer and the reference path measured too."""
+    text = calibration.sweep_deck(header, netlist, vdd, codes)
     extra = []
-    for code in range(32):
-        extra.append(f".meas tran buffer{code} trig v(launch) val={{supply/2}} rise={code + 2} "
-                     f"targ v(xdut.xline.q0) val={{supply/2}} rise={code + 2}")
-        extra.append(f".meas tran refpath{code} trig v(xdut.rq0) val={{supply/2}} rise={code + 2} "
-                     f"targ v(xdut.refd) val={{supply/2}} rise={code + 2}")
+    for number, code in enumerate(codes):
+        extra.append(f".meas tran buffer{code} trig v(launch) val={{supply/2}} rise={number + 2} "
+                     f"targ v(xdut.xline.q0) val={{supply/2}} rise={number + 2}")
+        extra.append(f".meas tran refpath{code} trig v(xdut.rq0) val={{supply/2}} rise={number + 2} "
+                     f"targ v(xdut.refd) val={{supply/2}} rise={number + 2}")
     return text.replace("\n.end\n", "\n" + "\n".join(extra) + "\n.end\n")
 
 
@@ -270,45 +274,86 @@ def read_unit(folder, vdd):
             middle = (time >= begin + stage / 4) & (time <= end - stage / 4)
             unit_ua[pa, group] = float(np.median(currents[drain][middle])) / UNITS[group] * 1e6
 
-    # Take each edge's shape, as the share of the plateau turned on or off, around its half-way point
-    offsets = np.arange(SHAPE_POINTS) * 1e-12 - SHAPE_LEAD_PS * 1e-12
-    rises, falls, rise_shapes, fall_shapes = [], [], [], []
+    # Measure each segment's edges at 20 and 80% of its plateau
+    rises, falls = [], []
     for line in range(1, 11):
         drain, _ = READ_ON[line]
         current = currents[drain]
         begin, end = segments.starts[line - 1], segments.stops[line - 1]
         middle = (time >= begin + stage / 4) & (time <= end - stage / 4)
         plateau = float(np.median(current[middle]))
-        rise_shapes.append(np.interp(begin + offsets, time, current) / plateau)
-        fall_shapes.append(1 - np.interp(end + offsets, time, current) / plateau)
         inside = (time >= begin - stage / 2) & (time <= end + stage / 2)
         part_time, part = time[inside], current[inside]
         rises.append(crossings(part_time, part, 0.8 * plateau)[0] - crossings(part_time, part, 0.2 * plateau)[0])
         falls.append(crossings(part_time, part, 0.2 * plateau, rising=False)[-1]
                      - crossings(part_time, part, 0.8 * plateau, rising=False)[-1])
-    shapes = np.mean(rise_shapes, axis=0), np.mean(fall_shapes, axis=0)
 
-    # Start each shape SHAPE_LEAD_PS ahead of the measured half-way point
+    # Start each segment's shapes SHAPE_LEAD_PS ahead of its measured half-way points
     on = segments.starts - segments.taps[:-1] - SHAPE_LEAD_PS * 1e-12
     off = segments.stops - segments.taps[1:] - SHAPE_LEAD_PS * 1e-12
+    shapes = segment_shapes(time, currents, segments, unit_ua)
     return unit_ua, float(np.mean(rises)), float(np.mean(falls)), on, off, segments, shapes
 
 
-def start(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    print(f"model: running {deck.name}", flush=True)
-    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
+def segment_shapes(time, currents, segments, unit_ua):
+    """Each segment's current over its groups' plateaus, from its pulse line's rise and from its fall.
+
+    The odd segments share the joined OUTP and the even ones OUTN, so each joined drain is cut into turns: a
+    segment owns its drain from the rise of its pulse line to the rise of the next line on that drain, and
+    the last two keep their tails for SHAPE_TAIL_PS.
+    """
+    joined = {"outp": sum(currents[f"outp{pa}"] for pa in (1, 2, 3)),
+              "outn": sum(currents[f"outn{pa}"] for pa in (1, 2, 3))}
+    lead = SHAPE_LEAD_PS * 1e-12
+    shapes = {}
+    for line in range(1, 11):
+        plateau = sum(unit_ua[pa, group] * UNITS[group] * 1e-6 for pa, group in segment_groups(line))
+        current = joined["outp" if line % 2 else "outn"]
+        on, off = segments.starts[line - 1] - lead, segments.stops[line - 1] - lead
+        handover = segments.starts[line + 1] - lead if line <= 8 else off + SHAPE_TAIL_PS * 1e-12
+        rise = np.interp(on + np.arange(0, off - on, 1e-12), time, current) / plateau
+        fall = np.interp(off + np.arange(0, handover - off, 1e-12), time, current) / plateau
+        shapes[line] = rise, fall
+    return shapes
 
 
-def finish(folder, name, process, others=()):
-    try:
-        return calibration.finish(folder, name, process)
-    except SystemExit:
-        for other in others:
-            other.kill()
-        raise
+def segment_groups(line):
+    """The (PA, group) pairs that pulse line k switches: group k - 2m + 2 of PA m."""
+    return [(pa, line - 2 * pa + 2) for pa in (1, 2, 3) if 1 <= line - 2 * pa + 2 <= 6]
+
+
+class Runs:
+    """The bench's ngspice runs, each in its own folder, at most RUNS_AT_ONCE side by side."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.pool = ThreadPoolExecutor(max_workers=RUNS_AT_ONCE)
+        self.runs = {}
+        self.processes = []
+
+    def start(self, name, text, deck=None):
+        folder, deck = self.folder / name, deck or name
+        folder.mkdir(exist_ok=True)
+        (folder / f"{deck}.sp").write_text(text)
+        self.runs[name] = self.pool.submit(self.run, folder, deck)
+        return folder
+
+    def run(self, folder, deck):
+        process = subprocess.Popen(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        self.processes.append(process)
+        print(f"model: running {folder.name}/{deck}.sp", flush=True)
+        return calibration.finish(folder, deck, process)
+
+    def finish(self, name):
+        return self.runs[name].result()
+
+    def stop(self):
+        """Cancel the waiting runs and end the running ones, after a failure."""
+        self.pool.shutdown(wait=False, cancel_futures=True)
+        for process in self.processes:
+            if process.poll() is None:
+                process.kill()
 
 
 def measured(log, name):
@@ -358,6 +403,11 @@ def package_deck(header, currents, vdd, drains):
     for number, launch in enumerate(launches):
         later = time_ns >= launch
         shifted[later] = time_ns[later] - launch + PACKAGE_LAUNCHES_NS[number] - MODEL_LEAD_NS
+
+    # Keep the last of the points written at one time, as a PWL source takes no step
+    last = np.append(np.diff(shifted) > 0, True)
+    shifted = shifted[last]
+    wave = {drain: wave[drain][last] for drain in ("outp", "outn")}
     lines = [f"* model drain currents through the package at {vdd} V", f'.include "{header}"',
              f'.include "{ROOT}/spice/package.spice"', ".param supply={vdd}",
              "vboard vdd_pcb 0 {supply}",
@@ -407,22 +457,30 @@ def transistor_deck(header, netlist, code, logic):
 
 def main():
     folder, header, netlist, vdd = calibration.environment()
+    runs = Runs(folder)
+    try:
+        report(folder, header, netlist, vdd, runs)
+    finally:
+        runs.stop()
+
+
+def report(folder, header, netlist, vdd, runs):
     line_cells = line_netlist(netlist, folder)
 
-    # Sweep the codes, and try the detector and the drains, side by side
-    sweep = start(folder, "sweep", sweep_deck(header, line_cells, vdd))
-    detector_run = start(folder, "detector", detector_deck(header, line_cells, vdd))
-    drain_run = start(folder, "drain", drain_deck(header, netlist, vdd))
-    drain_p, drain_n = read_drain(finish(folder, "drain", drain_run, (sweep, detector_run)))
+    # Sweep the codes in parts, and try the detector and the drains, side by side
+    detector_folder = runs.start("detector", detector_deck(header, line_cells, vdd))
+    runs.start("drain", drain_deck(header, netlist, vdd))
+    for number, codes in enumerate(SWEEP_PARTS, 1):
+        runs.start(f"sweep{number}", sweep_deck(header, line_cells, vdd, codes))
+    drain_p, drain_n = read_drain(runs.finish("drain"))
     print(f"model: drain capacitance {drain_p * 1e12:.3f} pF on OUTP, {drain_n * 1e12:.3f} pF on OUTN")
-    finish(folder, "detector", detector_run, (sweep,))
+    runs.finish("detector")
     try:
-        offset, early, late, tau = read_detector(folder, vdd)
+        offset, early, late, tau = read_detector(detector_folder, vdd)
     except WaveformError as error:
-        sweep.kill()
         sys.exit(f"model: {error}")
 
-    log = finish(folder, "sweep", sweep)
+    log = "".join(runs.finish(f"sweep{number}") for number in range(1, len(SWEEP_PARTS) + 1))
     delays = [measured(log, f"delay{code}") for code in range(32)]
     buffers = [measured(log, f"buffer{code}") - delays[code] / 10 for code in range(32)]
     paths = [measured(log, f"refpath{code}") for code in range(32)]
@@ -460,35 +518,31 @@ def main():
     code = search["chosen_code"]
     print(f"model: the model's search ended on code {code} after {search['cycles']} cycles")
 
-    # Hold the transistors at the model's code, and read the unit currents and edges at that code meanwhile
+    # Hold the transistors at the model's code, and read the unit currents and the line while emitting meanwhile
     transistors = folder / "transistors"
     transistors.mkdir(exist_ok=True)
     logic = calibration.logic_netlist(transistors)
-    transistor_run = start(transistors, "pulser", transistor_deck(header, netlist, code, logic))
-    unit = start(folder, "unit", unit_deck(header, netlist, vdd, code))
-    emission_run = start(folder, "emission", emission_deck(header, netlist, vdd, code))
-    finish(folder, "unit", unit, (transistor_run, emission_run))
-    finish(folder, "emission", emission_run, (transistor_run,))
+    runs.start("transistors", transistor_deck(header, netlist, code, logic), deck="pulser")
+    unit_folder = runs.start("unit", unit_deck(header, netlist, vdd, code))
+    emission_folder = runs.start("emission", emission_deck(header, netlist, vdd, code))
+    runs.finish("unit")
+    runs.finish("emission")
     try:
-        wave = read_wrdata(folder / "emission.txt", [f"tap{k}" for k in range(11)])
+        wave = read_wrdata(emission_folder / "emission.txt", [f"tap{k}" for k in range(11)])
         ends = [crossings(wave["time"], wave[f"tap{k}"], vdd / 2) for k in (0, 10)]
         if ends[0].size == 0 or ends[1].size == 0:
             raise WaveformError("a tap of the emission run never rises")
+        scale = float(ends[1][0] - ends[0][0]) / delays[code]
+        unit_ua, rise, fall, on, off, segments, shapes = read_unit(unit_folder, vdd)
     except WaveformError as error:
-        transistor_run.kill()
-        sys.exit(f"model: {error}")
-    scale = float(ends[1][0] - ends[0][0]) / delays[code]
-    try:
-        unit_ua, rise, fall, on, off, segments, shapes = read_unit(folder, vdd)
-    except WaveformError as error:
-        transistor_run.kill()
         sys.exit(f"model: {error}")
     write_table(scale)
     with blocks.open("w") as out:
-        out.write(f"# Unit currents in uA and edges in ps from the unit run at code {code}\n")
+        out.write(f"# Unit currents in uA, edges in ps and segment shapes from the unit run at code {code}\n")
         out.write(f"edge {rise / 0.6 * 1e12:.3f} {fall / 0.6 * 1e12:.3f}\n")
-        for name, shape in zip(("rise", "fall"), shapes):
-            out.writelines(f"{name} {step} {value:.5f}\n" for step, value in enumerate(shape))
+        for line, (rise_shape, fall_shape) in shapes.items():
+            out.writelines(f"rise {line} {step} {value:.5f}\n" for step, value in enumerate(rise_shape))
+            out.writelines(f"fall {line} {step} {value:.5f}\n" for step, value in enumerate(fall_shape))
         out.write(f"drain {drain_p * 1e12:.4f} {drain_n * 1e12:.4f}\n")
         for line in range(1, 11):
             out.write(f"gate {line} {on[line - 1] * 1e12:.3f} {off[line - 1] * 1e12:.3f}\n")
@@ -500,23 +554,20 @@ def main():
     # Search again and write two pulses' drain currents, then put them through the package
     emission = run_model(folder, table, blocks, detector, currents=folder / "currents.txt")
     if emission["chosen_code"] != code or emission["pulses"] != 2:
-        transistor_run.kill()
         sys.exit(f"model: the model's second run ended on code {emission['chosen_code']} with "
                  f"{emission['pulses']} pulses")
     try:
         package_text = package_deck(header, folder / "currents.txt", vdd, (drain_p, drain_n))
     except WaveformError as error:
-        transistor_run.kill()
         sys.exit(f"model: {error}")
-    package_run = start(folder, "package", package_text)
-    finish(folder, "package", package_run, (transistor_run,))
+    package_folder = runs.start("package", package_text)
+    runs.finish("package")
     try:
-        model = model_figures(folder)
+        model = model_figures(package_folder)
     except WaveformError as error:
-        transistor_run.kill()
         sys.exit(f"model: {error}")
 
-    finish(transistors, "pulser", transistor_run)
+    runs.finish("transistors")
     try:
         circuit = pulse_post.measure(transistors, vdd)
     except (WaveformError, pulse_post.RunError) as error:

@@ -68,7 +68,9 @@ def tables(arguments):
     """Run the model bench at every corner and keep its parameter files and figures."""
     RECORDS.mkdir(parents=True, exist_ok=True)
     runs = {}
-    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+
+    # Each bench runs up to RUNS_AT_ONCE ngspice runs of its own
+    with ThreadPoolExecutor(max_workers=max(1, jobs() // model.RUNS_AT_ONCE)) as pool:
         for corner in ([] if arguments.collect else arguments.corners):
             out = f"build/signoff/model_{corner}"
             command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "--out", out]

@@ -82,16 +82,22 @@ module pulser_bench;
     always @(negedge launch) if (rst_n && done_ns < 0.0) cycles++;
     always @(posedge cal_done) done_ns = $realtime;
 
-    // Write the drain currents around each launch after CAL_DONE
+    // Write the drain currents around each launch after CAL_DONE, at every change
+    // Each segment steps on its own grid from its own edges, so a fixed sampling grid would move every edge
+    // by up to one step.
+    bit recording = 1'b0;
+
     always @(posedge launch) begin
         if (pulse_en && recorded < PULSES && currents_file != "") begin
             recorded++;
             $fdisplay(currents, "%.6f 0 0", $realtime - LEAD_NS);
-            repeat ($rtoi(SPAN_NS / STEP_NS)) begin
-                $fdisplay(currents, "%.6f %.6e %.6e", $realtime, outp, outn);
-                #(STEP_NS);
-            end
+            $fdisplay(currents, "%.6f %.6e %.6e", $realtime, outp, outn);
+            recording = 1'b1;
+            #(SPAN_NS) recording = 1'b0;
+            $fdisplay(currents, "%.6f %.6e %.6e", $realtime, outp, outn);
         end
     end
+
+    always @(outp or outn) if (recording) $fdisplay(currents, "%.6f %.6e %.6e", $realtime, outp, outn);
 
 endmodule
