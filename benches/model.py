@@ -393,8 +393,15 @@ def run_model(folder, table, blocks, detector, override=None, mismatch=None, cur
 
 def package_deck(header, currents, vdd, drains):
     """The model's drain currents through the package model onto the antenna."""
-    wave = read_wrdata(currents, ["outp", "outn"])
-    time_ns = wave["time"]
+    # Read the file as written: two segments can step at the same instant, which read_wrdata refuses
+    try:
+        columns = np.loadtxt(currents, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise WaveformError(f"{currents}: {error}") from None
+    if columns.shape[1] != 3 or columns.shape[0] < 2 or (np.diff(columns[:, 0]) < 0).any():
+        raise WaveformError(f"{currents} does not hold rows of time, OUTP and OUTN in order")
+    time_ns = columns[:, 0]
+    wave = {"outp": columns[:, 1], "outn": columns[:, 2]}
     starts = time_ns[np.flatnonzero(np.diff(time_ns) > 10.0) + 1]
     launches = np.concatenate(([time_ns[0]], starts))
     if launches.size != 2:
@@ -404,7 +411,7 @@ def package_deck(header, currents, vdd, drains):
         later = time_ns >= launch
         shifted[later] = time_ns[later] - launch + PACKAGE_LAUNCHES_NS[number] - MODEL_LEAD_NS
 
-    # Keep the last of the points written at one time, as a PWL source takes no step
+    # Keep the last of the points written at one instant, as a PWL source takes no step
     last = np.append(np.diff(shifted) > 0, True)
     shifted = shifted[last]
     wave = {drain: wave[drain][last] for drain in ("outp", "outn")}
