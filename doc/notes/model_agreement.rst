@@ -67,15 +67,17 @@ ten-stage delay at code 15), read -49.43 dBc on the 1 ps grid. Written at every 
 
 Attempt 4 (model_a3) reads -47.35 dBc against the transistors' -47.45 dBc, a difference of 0.10 dB, and the
 peak density agrees within 0.06 dB (-45.68 against -45.74 dBm/MHz). The steps of the model's delay table read
-7.88% at most against the mean of their neighbours.
+7.88% at most against the mean of their neighbours. With the planted fault of half a bank unit, the same bench
+on a patched copy reads a step uniformity of 242% and a difference of 1.40 dB (model -46.84, transistors
+-48.23 dBc).
 
 Open
 ----
 
-The model's centre frequency lies about 52 MHz (1.4%) above the transistors'. The run of the line in its
+The model's centre frequency lies 54 MHz (1.4%) above the transistors'. The run of the line in its
 package reads a slow-down of 1.3% while emitting, whereas the transistors' centre suggests about 2.4%. With
-the slow-down set to 2.4% the model reads 3.854 GHz and -48.53 dBc on the 1 ps grid (scratch replay), so the
-line's timing while emitting is the next term to bring in, from the transistors' own taps.
+the slow-down set to 2.4% the model reads 3.852 GHz and -47.82 dBc (scratch replay of model_a2's unit run), so
+the line's timing while emitting is the next term to bring in, from the transistors' own taps.
 
 The tables under ``model/corners`` were written by the model of attempt 2. The present model reads their edge
 shapes as absent and ramps straight, so ``make model-tables`` must run again before the corner, calibration
