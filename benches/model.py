@@ -548,8 +548,8 @@ def report(folder, header, netlist, vdd, runs):
         out.write(f"# Unit currents in uA, edges in ps and segment shapes from the unit run at code {code}\n")
         out.write(f"edge {rise / 0.6 * 1e12:.3f} {fall / 0.6 * 1e12:.3f}\n")
         for line, (rise_shape, fall_shape) in shapes.items():
-            out.writelines(f"rise {line} {step} {value:.5f}\n" for step, value in enumerate(rise_shape))
-            out.writelines(f"fall {line} {step} {value:.5f}\n" for step, value in enumerate(fall_shape))
+            out.writelines(f"rise_shape {line} {step} {value:.5f}\n" for step, value in enumerate(rise_shape))
+            out.writelines(f"fall_shape {line} {step} {value:.5f}\n" for step, value in enumerate(fall_shape))
         out.write(f"drain {drain_p * 1e12:.4f} {drain_n * 1e12:.4f}\n")
         for line in range(1, 11):
             out.write(f"gate {line} {on[line - 1] * 1e12:.3f} {off[line - 1] * 1e12:.3f}\n")

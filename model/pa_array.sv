@@ -28,13 +28,15 @@ module pa_array_model #(
     real fall_shape [1:10][0:SHAPE_POINTS-1];
     int  rise_points [1:10];
     int  fall_points [1:10];
+    real rise_ns, fall_ns;
     string blocks_file;
     string mismatch_file;
 
-    // Read "group PA GROUP unit_ua" and "rise|fall LINE STEP share" lines, or "unit PA GROUP UNIT error" lines
+    // Read "group PA GROUP unit_ua", "edge rise_ps fall_ps" and "rise_shape|fall_shape LINE STEP share" lines, or
+    // "unit PA GROUP UNIT error" lines
     task automatic read_lines(input string path, input bit mismatch);
         int handle, pa, group, unit, line_number, step, found;
-        real value;
+        real value, second;
         string line;
         handle = $fopen(path, "r");
         if (handle == 0) $fatal(1, "pa_array_model: cannot open %s", path);
@@ -42,12 +44,17 @@ module pa_array_model #(
             if (!mismatch) begin
                 found = $sscanf(line, "group %d %d %f", pa, group, value);
                 if (found == 3 && pa >= 1 && pa <= 3 && group >= 1 && group <= 6) unit_ua[pa][group] = value;
-                found = $sscanf(line, "rise %d %d %f", line_number, step, value);
+                found = $sscanf(line, "edge %f %f", value, second);
+                if (found == 2) begin
+                    rise_ns = value * 1e-3;
+                    fall_ns = second * 1e-3;
+                end
+                found = $sscanf(line, "rise_shape %d %d %f", line_number, step, value);
                 if (found == 3 && line_number >= 1 && line_number <= 10 && step >= 0 && step < SHAPE_POINTS) begin
                     rise_shape[line_number][step] = value;
                     if (step + 1 > rise_points[line_number]) rise_points[line_number] = step + 1;
                 end
-                found = $sscanf(line, "fall %d %d %f", line_number, step, value);
+                found = $sscanf(line, "fall_shape %d %d %f", line_number, step, value);
                 if (found == 3 && line_number >= 1 && line_number <= 10 && step >= 0 && step < SHAPE_POINTS) begin
                     fall_shape[line_number][step] = value;
                     if (step + 1 > fall_points[line_number]) fall_points[line_number] = step + 1;
@@ -77,6 +84,8 @@ module pa_array_model #(
     initial begin
         outp = 0.0;
         outn = 0.0;
+        rise_ns = RISE_NS;
+        fall_ns = FALL_NS;
         for (int k = 1; k <= 10; k++) begin
             current[k] = 0.0;
             rise_points[k] = 0;
@@ -105,12 +114,12 @@ module pa_array_model #(
     // Replay each segment's measured current at the line's own edges
     // i_k(t) = I_k * s_k(t - t_k): s_k is segment k's current over its plateau, one point a STEP_NS from the
     // rise of pulse line k and then from its fall, as measured with the other segments switching around it.
-    // Without a table s_k ramps straight over RISE_NS and FALL_NS.
+    // Without a table s_k ramps straight over the edge times.
     function automatic real shape(input int k, input bit rising, input int step);
         int points;
         points = rising ? rise_points[k] : fall_points[k];
-        if (points == 0) return rising ? ((step * STEP_NS < RISE_NS) ? step * STEP_NS / RISE_NS : 1.0)
-                                       : ((step * STEP_NS < FALL_NS) ? 1.0 - step * STEP_NS / FALL_NS : 0.0);
+        if (points == 0) return rising ? ((step * STEP_NS < rise_ns) ? step * STEP_NS / rise_ns : 1.0)
+                                       : ((step * STEP_NS < fall_ns) ? 1.0 - step * STEP_NS / fall_ns : 0.0);
         if (step >= points) return rising ? rise_shape[k][points - 1] : 0.0;
         return rising ? rise_shape[k][step] : fall_shape[k][step];
     endfunction
@@ -132,7 +141,7 @@ module pa_array_model #(
         always @(negedge pulse[k]) begin
             if (conducting) begin
                 conducting = 1'b0;
-                for (int step = 0; step < ((fall_points[k] > 0) ? fall_points[k] : $rtoi(FALL_NS / STEP_NS) + 1)
+                for (int step = 0; step < ((fall_points[k] > 0) ? fall_points[k] : $rtoi(fall_ns / STEP_NS) + 1)
                      && pulse[k] !== 1'b1; step++) begin
                     current[k] = segment_ua[k] * 1e-6 * shape(k, 1'b0, step);
                     sum_drains();

@@ -82,4 +82,5 @@ the line's timing while emitting is the next term to bring in, from the transist
 The tables under ``model/corners`` were written by the model of attempt 2. The present model reads their edge
 shapes as absent and ramps straight, so ``make model-tables`` must run again before the corner, calibration
 and yield records are taken from them. At the other corners attempt 2 read 5.31 dB at ss_hot, 2.40 dB at
-ss_cold and 0.23 dB at ff_cold.
+ss_cold and 0.23 dB at ff_cold. The present model reads 0.44 dB at ss_hot (model -50.85, transistors -50.41 dBc,
+code 4, run model_ss_hot), and ss_cold and ff_cold have not been run with it.
