@@ -17,7 +17,7 @@ JOBS ?= $(shell nproc)
 LEAVES := delay_cell tap_gate pa_unit bias phase_detector
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all packages netlists rtl layout extract picture sim bench mismatch crossings flow budget model-tables \
+.PHONY: all packages netlists rtl layout extract picture sim bench mismatch crossings flow plots budget model-tables \
 	model-calibration model-yield pytest signoff test clean
 
 all: netlists rtl layout extract
@@ -95,16 +95,20 @@ flow:
 	$(PYTHON) flow/run.py
 
 # Run the model bench at every corner and keep each corner's delay table and block figures under model/corners
-model-tables: all
+model-tables: all packages
 	JOBS=$(JOBS) $(PYTHON) benches/model_records.py tables
 
 # Record the model's trim search at every target with every corner's delay table, outside CI
-model-calibration: rtl
+model-calibration: rtl packages
 	JOBS=$(JOBS) $(PYTHON) benches/model_records.py calibration
 
 # Record the model's rejection yield against -35 dBc over mismatch drawn from the line and ratio benches, outside CI
-model-yield: all
+model-yield: all packages
 	JOBS=$(JOBS) $(PYTHON) benches/model_records.py yield
+
+# Redraw the datasheet's plots from the signoff run of uwb_pulser
+plots: packages
+	$(PYTHON) doc/plots.py build/signoff/uwb_pulser/spec
 
 # Regenerate the error budget document
 budget: packages

@@ -466,9 +466,48 @@ def main():
     folder, header, netlist, vdd = calibration.environment()
     runs = Runs(folder)
     try:
-        report(folder, header, netlist, vdd, runs)
+        if sys.argv[1:] == ["table"]:
+            table_report(folder, header, netlist, vdd, runs)
+        elif sys.argv[1:]:
+            sys.exit(f"model: unknown arguments {sys.argv[1:]}; give none, or table")
+        else:
+            report(folder, header, netlist, vdd, runs)
     finally:
         runs.stop()
+
+
+def start_sweep(runs, header, line_cells, vdd):
+    for number, codes in enumerate(SWEEP_PARTS, 1):
+        runs.start(f"sweep{number}", sweep_deck(header, line_cells, vdd, codes))
+
+
+def finish_sweep(runs):
+    """Ten-stage delay, tap 10 buffer delay and reference path of every code."""
+    log = "".join(runs.finish(f"sweep{number}") for number in range(1, len(SWEEP_PARTS) + 1))
+    delays = [measured(log, f"delay{code}") for code in range(32)]
+    buffers = [measured(log, f"buffer{code}") - delays[code] / 10 for code in range(32)]
+    paths = [measured(log, f"refpath{code}") for code in range(32)]
+    return delays, buffers, paths
+
+
+def step_figures(delays):
+    """Each code's step of the ten-stage delay, in %, and the largest step against its neighbours' mean."""
+    steps = [(after - before) / before * 100 for before, after in zip(delays, delays[1:])]
+    uniformity = [abs(step / ((before + after) / 2) - 1) * 100 for before, step, after in zip(steps, steps[1:], steps[2:])]
+    return steps, max(uniformity)
+
+
+def table_report(folder, header, netlist, vdd, runs):
+    """The model's delay table alone, from the sweep of the line's blocks."""
+    start_sweep(runs, header, netlist, vdd)
+    delays, _, _ = finish_sweep(runs)
+    steps, uniformity = step_figures(delays)
+    best = min(range(32), key=lambda code: abs(delays[code] - TARGET_S))
+    print(f"model_table_best_code = {best}")
+    print(f"model_table_delay_code0_ns = {delays[0] * 1e9:.5f}")
+    print(f"model_table_delay_code31_ns = {delays[-1] * 1e9:.5f}")
+    print(f"model_trim_step_min_pct = {min(steps):.4f}")
+    print(f"model_step_uniformity_pct = {uniformity:.4f}")
 
 
 def report(folder, header, netlist, vdd, runs):
@@ -477,8 +516,7 @@ def report(folder, header, netlist, vdd, runs):
     # Sweep the codes in parts, and try the detector and the drains, side by side
     detector_folder = runs.start("detector", detector_deck(header, line_cells, vdd))
     runs.start("drain", drain_deck(header, netlist, vdd))
-    for number, codes in enumerate(SWEEP_PARTS, 1):
-        runs.start(f"sweep{number}", sweep_deck(header, line_cells, vdd, codes))
+    start_sweep(runs, header, line_cells, vdd)
     drain_p, drain_n = read_drain(runs.finish("drain"))
     print(f"model: drain capacitance {drain_p * 1e12:.3f} pF on OUTP, {drain_n * 1e12:.3f} pF on OUTN")
     runs.finish("detector")
@@ -487,10 +525,7 @@ def report(folder, header, netlist, vdd, runs):
     except WaveformError as error:
         sys.exit(f"model: {error}")
 
-    log = "".join(runs.finish(f"sweep{number}") for number in range(1, len(SWEEP_PARTS) + 1))
-    delays = [measured(log, f"delay{code}") for code in range(32)]
-    buffers = [measured(log, f"buffer{code}") - delays[code] / 10 for code in range(32)]
-    paths = [measured(log, f"refpath{code}") for code in range(32)]
+    delays, buffers, paths = finish_sweep(runs)
     best = min(range(32), key=lambda code: abs(delays[code] - TARGET_S))
     print(f"model: ten-stage delay {delays[0] * 1e9:.4f} ns at code 0, {delays[-1] * 1e9:.4f} ns at code 31, "
           f"best code {best}")
@@ -597,11 +632,10 @@ def report(folder, header, netlist, vdd, runs):
     print(f"model_code_error = {abs(code - best)}")
     print(f"model_cycles = {search['cycles']}")
     print(f"model_ten_stage_delay_ns = {delays[code] * 1e9:.5f}")
-    steps = [(after - before) / before * 100 for before, after in zip(delays, delays[1:])]
+    steps, uniformity = step_figures(delays)
     print(f"model_trim_step_pct = {steps[min(code, 30)]:.4f}")
     print(f"model_trim_step_min_pct = {min(steps):.4f}")
-    uniformity = [abs(step / ((before + after) / 2) - 1) * 100 for before, step, after in zip(steps, steps[1:], steps[2:])]
-    print(f"model_step_uniformity_pct = {max(uniformity):.4f}")
+    print(f"model_step_uniformity_pct = {uniformity:.4f}")
     print(f"model_emission_scale = {scale:.5f}")
     print(f"model_unit_current_ua = {np.mean(list(unit_ua.values())):.3f}")
     print(f"model_edge_rise_ps = {rise * 1e12:.3f}")

@@ -84,6 +84,9 @@ stands on the list of open items, `signoff/pending`.
 | `make flow` | Takes cal_sar through the kit's stock OpenROAD flow into `build/flow` and prints its slack and violations |
 | `make crossings` | Runs the line, calibration, ratio and pulser benches at the crossings of the ranges, outside CI |
 | `make budget` | Regenerates the error budget document |
+| `make model-tables` | Runs the model bench at every corner and keeps each corner's tables under `model/corners`, outside CI |
+| `make model-calibration` | Records the model's trim search at every target and corner in `model/records`, outside CI |
+| `make model-yield` | Records the model's rejection yield over mismatch in `model/records`, outside CI |
 
 `make sim` and `make test` each build from source and first run `make packages`, which installs the Python
 packages that the post scripts, tests and plots import (numpy, pytest and matplotlib) with pip, once a build
@@ -126,6 +129,8 @@ finger the array has 3,368 devices, and an output-stage run took ten times as lo
 | ratio | deck, 30 mismatch samples | ratio_error_pct and each PA's error |
 | line_mismatch | deck, 30 mismatch samples | line_rejection_dbc, drain_rejection_dbc, stage and edge sigma, segment widths (odd, even, mean) at the unit currents |
 | array (pa_array) | deck, `benches/array_post.py` | weight_error_pct, the charge of each group against its weight |
+| model | command, `benches/model.py` | rejection_delta_db, the model's and the transistors' rejection, peak density and centre, the model's code, delay table, unit currents and detector figures |
+| model_table | command, `benches/model.py table` | model_step_uniformity_pct and the model's delay table alone, from the sweep of the line |
 | flow | command, `flow/run.py` | worst_slack_ns, violations, the setup and hold slack at each corner, and each kind of violation |
 | logic | command, `benches/logic.py search`, no corners | failures, cases, checks: cal_sar around the real-number model in Icarus |
 | logic_reset | command, `benches/logic.py reset`, no corners | unknown_outputs: cal_sar after reset in Icarus |
