@@ -322,12 +322,22 @@ def segment_groups(line):
     return [(pa, line - 2 * pa + 2) for pa in (1, 2, 3) if 1 <= line - 2 * pa + 2 <= 6]
 
 
+def runs_at_once():
+    """Side-by-side runs for this bench: one when the machine's cores are already busy.
+
+    Under signoff run the other benches keep every core busy, and extra runs only slow the longest benches
+    (the pulser at tt and ff_cold ran past 30 minutes in a CI run with three side by side here).
+    """
+    idle = (os.cpu_count() or 1) - os.getloadavg()[0]
+    return RUNS_AT_ONCE if idle >= RUNS_AT_ONCE else 1
+
+
 class Runs:
-    """The bench's ngspice runs, each in its own folder, at most RUNS_AT_ONCE side by side."""
+    """The bench's ngspice runs, each in its own folder, side by side as runs_at_once allows."""
 
     def __init__(self, folder):
         self.folder = folder
-        self.pool = ThreadPoolExecutor(max_workers=RUNS_AT_ONCE)
+        self.pool = ThreadPoolExecutor(max_workers=runs_at_once())
         self.runs = {}
         self.processes = []
 

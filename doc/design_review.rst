@@ -246,6 +246,16 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
        this cut: it still reads the segments of a first launch, at a code that gives the calibrated stage on
        that launch.
      - Model bench (unit run); note on model agreement.
+   * - T17
+     - The first real-number model gave every PA group the same edge shapes and switched the groups
+       independently. At tt it read -51.76 dBc against the transistors' -47.45 dBc at the same code, a
+       difference of 4.31 dB against the specification's 2 dB: in the transistors each segment's current moves
+       when the other groups switch, through the shared VBN and VCAS and the ground return. Its drain currents
+       were also written on a 1 ps grid, which moved the rejection by more than 1 dB.
+     - High
+     - The PA model replays each segment's own current shape, cut from the model bench's run of the line, tap
+       gates and array, at the model's edge times, and the currents are written at every change.
+     - Row model_agreement (bench model, tt); note on model agreement.
    * - T18
      - The first constraints of cal_sar bounded the paths from the asynchronous pins (reset and override) at 5 ns,
        and OpenSTA took the output's 10 ns budget off that bound, so the flow read -5.83 ns of slack. With pins on

@@ -79,8 +79,18 @@ package reads a slow-down of 1.3% while emitting, whereas the transistors' centr
 the slow-down set to 2.4% the model reads 3.852 GHz and -47.82 dBc (scratch replay of model_a2's unit run), so
 the line's timing while emitting is the next term to bring in, from the transistors' own taps.
 
-The tables under ``model/corners`` were written by the model of attempt 2. The present model reads their edge
-shapes as absent and ramps straight, so ``make model-tables`` must run again before the corner, calibration
-and yield records are taken from them. At the other corners attempt 2 read 5.31 dB at ss_hot, 2.40 dB at
-ss_cold and 0.23 dB at ff_cold. The present model reads 0.44 dB at ss_hot (model -50.85, transistors -50.41 dBc,
-code 4, run model_ss_hot), and ss_cold and ff_cold have not been run with it.
+The model bench at every corner (``make model-tables``, commit ef33d34, with the model's delay table split
+into its own bench, runs model_tt, model_ss_hot, model_ss_cold and model_ff_cold) reads:
+
+=========  ===========  ================  ===========  ====
+Corner     Model, dBc   Transistors, dBc  Difference   Code
+=========  ===========  ================  ===========  ====
+tt         -47.35       -47.45            0.10 dB      15
+ss_hot     -50.85       -50.41            0.44 dB      4
+ss_cold    -50.75       -49.57            1.18 dB      5
+ff_cold    -46.35       -46.23            0.12 dB      24
+=========  ===========  ================  ===========  ====
+
+The specification holds the model to 2 dB at tt only; the other corners are records. Their tables under
+``model/corners`` and the figures in ``model/records/corners.txt`` are from these runs. At the other corners
+attempt 2 had read 5.31 dB at ss_hot, 2.40 dB at ss_cold and 0.23 dB at ff_cold.
