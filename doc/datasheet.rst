@@ -1,0 +1,426 @@
+thalobe_uwb_pulser datasheet
+============================
+
+thalobe_uwb_pulser is an impulse-radio UWB pulse generator in IHP SG13G2 for a wearable patch chip. Each rising
+edge of LAUNCH emits one pulse centred near 3.9 GHz, in the 3.1 to 4.8 GHz band, at a pulse rate of 10 MHz. The
+pulse is built by pulse injection: three copies of a 2-cycle main pulse, each shifted by one carrier period, are
+summed with an opposite 1-cycle injecting pulse at a quarter of the main amplitude. The sum has ten segments of
+125 ps weighted 1, 3, 6, 8, 9, 9, 8, 6, 3 and 1, and its spectrum has a null near a third of the carrier, which
+keeps the 0.96 to 1.61 GHz side band more than 35 dB below the peak density.
+
+A ten-stage current-starved delay line times the segments. Its stage delay is trimmed by a 5-bit capacitor bank,
+and a successive-approximation search sets the code at start-up by comparing tap 10 with a reference edge that
+arrives 1.25 ns after LAUNCH. Ten tap gates turn the taps into the pulses P1 to P10, which switch 54 cascoded
+current-source units in three push-pull PAs. The PA drains drive the primary of an off-chip balun, whose
+secondary loads a 50 ohm antenna.
+
+Block diagram
+-------------
+
+::
+
+                     TRIM[4:0] (cal_sar, or the override pins)
+                          |
+    LAUNCH --buf--> delay_line (10 delay cells, 10 tap gates) --P1..P10--> pa_array (54 units) --OUTP/OUTN--> balun --> 50 ohm
+                          | tap 10                                           ^ VBN, VCAS
+                          v                                                  |
+    REF --replica--> phase_detector --EARLY--> cal_sar            bias <-- IREF (also starves the delay cells)
+                                                  | PULSE_EN to the tap gates, CAL_EN to the detector, CAL_DONE out
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - delay_line
+     - Launch buffer, launch stage and ten delay cells on VDDL, each a starved pull-down read by one restoring
+       inverter, with a 5-bit cap_cmim trim bank; ten tap gates on VDDD, each an AND of tap k, the inverse of
+       tap k-1 and PULSE_EN, followed by a five-stage driver of its P line
+   * - pa_array
+     - 54 units in common centroid (drawn), grouped 1, 3, 6, 8, 9, 9, 8, 6, 3, 1 over the ten lines; odd
+       segments drive OUTP, even segments OUTN
+   * - bias
+     - Cascode mirror from IREF for the unit currents (VBN, VCAS) and the starving currents of the line
+       (VSTP, VSTN)
+   * - phase_detector
+     - StrongARM latch with CAL_EN gating, reading tap 10 against the replica-delayed REF
+   * - cal_sar
+     - Start-up trim search in SystemVerilog, with the override pins for production
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level and timing
+   * - LAUNCH
+     - input
+     - CMOS, 0 to VDD; each rising edge emits one pulse and clocks cal_sar; 10 MHz, 50 % duty, edges of 50 ps or
+       less into the pad
+   * - REF
+     - input
+     - CMOS reference edge 1.25 ns after each LAUNCH rising edge, needed until CAL_DONE rises; its timing sets the
+       calibrated stage delay
+   * - IREF
+     - input
+     - 100 uA sunk into the bias from a reference source of 1 Mohm or more
+   * - RSTN
+     - input
+     - Active-low reset of cal_sar; release it after the supply has settled, and the search starts
+   * - OVERRIDE_EN, OVERRIDE[4:0]
+     - input
+     - CMOS; with OVERRIDE_EN high the trim code is OVERRIDE[4:0] and no search runs (an unfinished search
+       restarts when OVERRIDE_EN falls)
+   * - CAL_DONE
+     - output
+     - High once the search has set the trim code; pulses are emitted from then on, or while OVERRIDE_EN is high
+   * - OUTP, OUTN
+     - output
+     - PA drains, open drain into the balun primary, whose centre tap is on VDD; each swings about 0.55 V
+       either side of the supply
+   * - VDDL, VSSL
+     - supply
+     - Delay line, bias and detector, 1.2 V
+   * - VDDD, VSSD
+     - supply
+     - Tap gates and cal_sar, 1.2 V
+   * - VSSP
+     - supply
+     - PA ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply (VDDL, VDDD, balun centre tap)
+     - 1.08 to 1.32 V, 1.2 V nominal
+   * - Temperature
+     - -20 to 85 C
+   * - Pulse rate
+     - 10 MHz
+   * - IREF
+     - 100 uA
+   * - Load
+     - balun of turns ratio 2.4 (secondary over half-primary), Q of 8, 50 ohm antenna, through the bond wires
+       and pads of the package model
+   * - Devices
+     - sg13_lv MOS, cap_cmim, rppd
+
+Results
+-------
+
+.. list-table:: Results (CI run of commit 5db754a unless stated; tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -20 C, ff_cold 1.32 V -20 C)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Run and source
+   * - Side-band rejection, 0.96 to 1.61 GHz
+     - at most -35 dBc
+     - -47.48
+     - -49.94
+     - -48.89
+     - -46.25
+     - pulser, extracted array
+   * - Peak density
+     - -49 to -43 dBm/MHz
+     - -45.74
+     - -47.20
+     - -47.06
+     - -45.42
+     - pulser, extracted array
+   * - Centre frequency
+     - 3.8 to 4.2 GHz
+     - 3.841
+     - 3.852
+     - 3.851
+     - 3.912
+     - pulser, extracted array
+   * - -10 dB bandwidth
+     - at least 1 GHz
+     - 1.631
+     - 1.619
+     - 1.633
+     - 1.658
+     - pulser, extracted array
+   * - Margin to the FCC indoor mask
+     - at least 0 dB
+     - 2.42
+     - 4.21
+     - 3.87
+     - 3.65
+     - pulser, extracted array
+   * - Average power
+     - at most 1.2 mW at tt
+     - 0.817
+     - 0.599
+     - 0.588
+     - 1.022
+     - pulser, extracted array
+   * - Calibrated code (best code)
+     - within 1 code
+     - 15 (15)
+     - 4 (4)
+     - 5 (5)
+     - 24 (25)
+     - calibration, schematic
+   * - LAUNCH cycles to CAL_DONE
+     - at most 32
+     - 21
+     - 21
+     - 21
+     - 21
+     - calibration, schematic
+   * - Trim step at the code
+     - at most 3.3%
+     - 2.49%
+     - 3.01%
+     - 3.09%
+     - 1.89%
+     - calibration, schematic
+   * - Drain headroom over the stack's compliance
+     - at least 0 V
+     - 0.134
+     - 0.021
+     - 0.133
+     - 0.133
+     - pulser, extracted array
+   * - Highest device voltage
+     - at most 1.32 V
+     - 1.306
+     - 1.185
+     - 1.193
+     - 1.421 (unmet)
+     - pulser, extracted array
+   * - Centre frequency untrimmed, code 15
+     - reported
+     - 3.838
+     - 2.879
+     - 2.945
+     - 4.721
+     - untrimmed, extracted array
+   * - Highest device voltage untrimmed
+     - at most 1.32 V
+     - 1.268
+     - 1.154
+     - 1.175
+     - 1.386 (unmet)
+     - untrimmed, extracted array
+   * - Segment width less a stage
+     - within 15 ps
+     - +8.66
+     - -9.34
+     - -14.10
+     - +14.10
+     - line_mismatch, extracted array
+   * - Odd against even segment width
+     - within 1 ps
+     - 0.42
+     - 0.50
+     - 0.48
+     - 0.42
+     - line_mismatch, extracted array
+   * - Weight error of the array
+     - within 1%
+     - -1.27% (unmet)
+     - +0.51%
+     - -0.64%
+     - -1.80% (unmet)
+     - array, extracted array, bias schematic
+   * - Injecting-to-main ratio error, 3 sigma
+     - within 3%
+     - -0.96% to +0.96%
+     -
+     -
+     -
+     - ratio, 30 samples, extracted array
+   * - Line rejection over mismatch, each sample
+     - at most -35 dBc
+     - -46.3 to -30.3, 9 of 30 miss
+     -
+     -
+     -
+     - line_mismatch, 30 samples, extracted array
+   * - Model against transistors, rejection
+     - at most 2 dB at tt
+     - 0.10
+     - 0.44
+     - 1.18
+     - 0.12
+     - model; tt from CI, others from make model-tables
+   * - Calibration logic: bench failures, unknown outputs after reset
+     - 0 and 0
+     - 0, 0
+     -
+     -
+     -
+     - logic and logic_reset, Icarus
+   * - Routed cal_sar: worst slack, violations
+     - at least 0 ns, 0
+     - 0.131 ns, 0
+     -
+     -
+     -
+     - flow, slow and fast corners, 5% derate
+
+The PA array is simulated from its extraction (merged fingers, capacitance only) and every other block from its
+schematic with estimated wire loads; signoff counts every figure as a schematic figure because only the array
+is drawn. The mismatch rows come from 30 fixed-seed samples at tt. Average power is specified at tt only, and
+the other corners are given for information. The model's figures at ss_hot, ss_cold and ff_cold come from its
+runs in ``make model-tables`` (commit ef33d34).
+
+.. image:: plots/density.png
+
+.. image:: plots/pulse.png
+
+Trim search
+-----------
+
+After RSTN rises, cal_sar waits 16 LAUNCH cycles for the bias to settle, and then tries one bit a cycle from the
+most significant. Each trial launches the line at the code under test, and the phase detector, enabled by CAL_EN,
+reports whether tap 10 arrived before the reference edge (EARLY). An early tap keeps the bit, since more bank
+capacitance slows the line. The search ends after five decisions (21 cycles from reset), or at a time-out of 32
+cycles from reset, and CAL_DONE rises. PULSE_EN stays low until then, so no pulse is emitted during the search. The calibrated code is within one
+code of the best code at every corner, and the steps of the ten-stage delay are under 3.3 % of it.
+
+.. image:: plots/trim.png
+
+Override
+--------
+
+With OVERRIDE_EN high, the trim code is OVERRIDE[4:0] and pulses are emitted at once. Use it in production test
+to set a stored code, or to measure the delay line at a chosen code. An override that arrives while the search
+runs clears it, and the search restarts from reset's state when OVERRIDE_EN falls. After CAL_DONE, OVERRIDE_EN
+selects between the override code and the stored code. The untrimmed rows of the results hold the code that the search
+picks at tt (15) at every corner, and show the centre-frequency drift of an untrimmed part.
+
+Power
+-----
+
+The average power over one 100 ns period, from 10 ns before the first launch after CAL_DONE, drawn from the
+board supply through each pin (bench pulser, CI run of commit 5db754a, read by ``doc/plots.py``), in mW:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - VDDL (delay line, bias, detector)
+     - 0.216
+     - 0.153
+     - 0.147
+     - 0.301
+   * - VDDD (tap gates, cal_sar)
+     - 0.300
+     - 0.221
+     - 0.221
+     - 0.377
+   * - PA drains (balun centre tap)
+     - 0.185
+     - 0.120
+     - 0.115
+     - 0.217
+   * - IREF and the rest
+     - 0.115
+     - 0.105
+     - 0.105
+     - 0.126
+   * - Total
+     - 0.816
+     - 0.599
+     - 0.588
+     - 1.022
+
+The specification limits the average power to 1.2 mW at tt. The largest share is VDDD's, which charges the P
+lines, each loaded with about 0.9 pF of switch gates.
+
+Layout
+------
+
+The PA unit array is drawn (54 units and a ring of dummies in common centroid, 183 by 231 um) and passes the
+kit's DRC and LVS in sign-off. The other blocks are schematics.
+
+.. image:: pa_array_layout.png
+
+Model
+-----
+
+A real-number SystemVerilog model of the generator (``model/``) takes its parameters from block runs at the
+corner that it models: the delay of each trim code from a sweep of the line, the detector's offset and resolve
+delays from trials of the detector alone, the drain capacitance from an AC run of the array, and each
+segment's current shape from a run of the line, tap gates and array. Its drain currents go through the same
+package model as the transistors'. The model bench compares it with the transistors, held at the model's code,
+on the side-band rejection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, dBc
+     - Transistors, dBc
+     - Difference
+     - Code
+   * - tt
+     - -47.35
+     - -47.45
+     - 0.10 dB
+     - 15
+   * - ss_hot
+     - -50.85
+     - -50.41
+     - 0.44 dB
+     - 4
+   * - ss_cold
+     - -50.75
+     - -49.57
+     - 1.18 dB
+     - 5
+   * - ff_cold
+     - -46.35
+     - -46.23
+     - 0.12 dB
+     - 24
+
+These are the model bench's runs of ``make model-tables`` (commit ef33d34); the specification holds the model
+to 2 dB at tt. The model's centre frequency lies 39 to 56 MHz above the transistors', because the line slows
+more while it emits than the model takes from its own run.
+
+The model carries two records that are too long for CI. ``make model-calibration`` runs the trim search at
+65 reference delays with each corner's delay table, and none of the 260 searches ends more than one code from
+the best code or takes more than 32 cycles (``model/records/calibration.csv``). ``make model-yield`` draws
+200 parts at tt with the stage, segment-edge and unit sigmas that the line and ratio benches read over their 30
+mismatch samples (0.55% a stage, 1.53 ps an edge, 0.32% a unit): 196 of them (98%) meet -35 dBc, with a median of
+-40.4 dBc and a worst draw of -34.4 dBc (``model/records/yield.txt``, run with the samples of a signoff sim of
+line_mismatch and ratio at 30 samples on the design of commit ef33d34).
+
+Known limits
+------------
+
+- The density in the results is the pulse rate times one pulse's energy spectral density per MHz, as the
+  specification defines it. An unmodulated 10 MHz pulse train puts its power into lines 10 MHz apart, which read
+  about 10 dB higher in a 1 MHz resolution bandwidth. A spectrum analyser sees that unless the pulse position or
+  polarity is dithered.
+- The pads carry no ESD protection in the package model, and the drawn core has none.
+- Every static CMOS stage of the tap gates rings past its rails on its edges by the Miller charge of its input
+  edge. At ff_cold (1.32 V) that puts up to 1.42 V across devices whose limit is 1.32 V, ringing included, so
+  the device-voltage rows are unmet there.
+- The segment edges are mismatch-limited: with ideal segments at the edges where the unit currents switch, 9 of 30
+  mismatch samples at tt read above -35 dBc (row line_rejection). The whole generator's rejection over
+  mismatch is not simulated on transistors; the model's yield record estimates it.
+- The unit charge of the PA array varies with the number of units that a pulse switches, by up to 1.8 % at
+  ff_cold against a limit of 1 % (row weight_error).
+- Only the PA array is drawn; every other block is simulated from its schematic with estimated wire loads.

@@ -19,13 +19,14 @@ REF --replica bufs--> phase_detector --EARLY--> cal_sar    bias <-- IREF (also s
 
 ## Results
 
-The figures below come from the CI run of commit d8038c2 (`.ci/run` on a clean clone with an empty home folder,
-25.7 minutes on 8 cores), which ran `signoff run` on both configurations at the four corners of the
+The figures below come from the CI run of commit 5db754a (`.ci/run` on a clean clone with an empty home folder,
+41.2 minutes on 8 cores, over the 30 minutes that CI aims at), which ran `signoff run` on both configurations at the four corners of the
 specification (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -20 C, ff_cold 1.32 V -20 C) and ended SIGNOFF
 OPEN on both, with exit 0. Every bench simulates the drawn PA array from its extraction (merged fingers,
 capacitance only) and the other blocks from their schematics. The mismatch rows come from 30 fixed-seed samples
-at tt. A figure in bold misses its limit and stands in `signoff/pending`. The commits after d8038c2 change
-documents, the error budget's measured figures and the text of `signoff/pending` only.
+at tt. A figure in bold misses its limit and stands in `signoff/pending`. The commits after 5db754a change
+documents, the datasheet's plots, the model's records and the text of `signoff/pending` only. The model rows
+come from the real-number model, the logic rows from Icarus and the stock OpenROAD flow.
 
 | Row | Bench | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -36,9 +37,9 @@ documents, the error budget's measured figures and the text of `signoff/pending`
 | function (mask margin) | pulser | at least 0 dB | 2.42 | 4.21 | 3.87 | 3.65 |
 | average_power | pulser | at most 1.2 mW, tt | 0.817 | | | |
 | drain_headroom (project) | pulser | at least 0 V | 0.134 | 0.021 | 0.133 | 0.133 |
-| device_voltage (project) | pulser | at most 1.32 V | 1.2574 | 1.1278 | 1.1436 | **1.3745** |
+| device_voltage (project) | pulser | at most 1.32 V | 1.3057 | 1.1852 | 1.1934 | **1.4207** |
 | rejection_stretch | pulser | at most -40 dBc, stretch | -47.48 | | | |
-| untrimmed_device_voltage (project) | untrimmed, code 15 | at most 1.32 V | 1.2574 | 1.1368 | 1.1529 | **1.3745** |
+| untrimmed_device_voltage (project) | untrimmed, code 15 | at most 1.32 V | 1.2683 | 1.1544 | 1.1745 | **1.3858** |
 | centre_untrimmed | untrimmed, code 15 | none, stretch | 3.838 | 2.879 | 2.945 | 4.721 |
 | calibration_error | calibration | at most 1 code | 0 | 0 | 0 | 1 |
 | calibration_cycles | calibration | at most 32 | 21 | 21 | 21 | 21 |
@@ -49,6 +50,12 @@ documents, the error budget's measured figures and the text of `signoff/pending`
 | ratio_error | ratio, 30 samples | within 3%, 3 sigma | -0.96% to +0.96% | | | |
 | line_rejection (project) | line_mismatch, 30 samples | at most -35 dBc, each sample | **-46.3 to -30.3**, 9 of 30 miss | | | |
 | weight_error (pa_array) | array | within 1% | **-1.27** | 0.51 | -0.64 | **-1.80** |
+| model_agreement | model | at most 2 dB, tt | 0.10 | | | |
+| trim_step_uniformity (project) | model_table | at most 20%, tt | 7.88% | | | |
+| logic_bench | logic | 0 failures | 0 | | | |
+| logic_reset | logic_reset | 0 unknown outputs | 0 | | | |
+| logic_slack | flow | at least 0 ns | 0.131 | | | |
+| logic_violations | flow | 0 violations | 0 | | | |
 
 The search ends on codes 15, 4, 5 and 24 (best codes 15, 4, 5 and 25), a few codes inside the bank at every
 corner. The untrimmed run holds code 15, the code that the search picks at tt. The device voltage at ff_cold is
@@ -60,8 +67,9 @@ it as a schematic figure because the bias has no layout. The whole-circuit bench
 array for this cut, so how far the extraction moves each figure is not measured here. The note on the output
 stage gives the effect of drain capacitance with ideal gate pulses (0.27 dB of peak density for 0.4 pF more on
 each drain at tt). The open items, with their attempts, are in `signoff/pending`, and the crossings of the
-ranges, where every row but the device voltage at ff_cold_wcs is met, in the note on crossings. The model, the
-logic bench, the reset test and the flow of cal_sar come with the next issue.
+ranges, where every row but the device voltage at ff_cold_wcs is met, in the note on crossings. The model's
+records (every corner, the trim search at 65 targets, the yield over mismatch) are in `model/records`, and the
+datasheet, `doc/datasheet.rst`, describes the IP for its users.
 
 ## Using it
 
