@@ -405,7 +405,7 @@ the best code or takes more than 32 cycles (``model/records/calibration.csv``). 
 200 parts at tt with the stage, segment-edge and unit sigmas that the line and ratio benches read over their 30
 mismatch samples (0.55% a stage, 1.53 ps an edge, 0.32% a unit): 196 of them (98%) meet -35 dBc, with a median of
 -40.4 dBc and a worst draw of -34.4 dBc (``model/records/yield.txt``, run with the samples of a signoff sim of
-line_mismatch and ratio at 30 samples on the design of commit ef33d34).
+line_mismatch and ratio at 30 samples, commit d42b5e7, whose circuits are those of 5db754a).
 
 Known limits
 ------------
