@@ -94,3 +94,12 @@ ff_cold    -46.35       -46.23            0.12 dB      24
 The specification holds the model to 2 dB at tt only; the other corners are records. Their tables under
 ``model/corners`` and the figures in ``model/records/corners.txt`` are from these runs. At the other corners
 attempt 2 had read 5.31 dB at ss_hot, 2.40 dB at ss_cold and 0.23 dB at ff_cold.
+
+Bench gap
+---------
+
+The detector trials of the model bench drive the D and CLK inverters (sg13g2_inv_1 then inv_4) from ideal PWL
+sources with no series resistance, unlike the bench's other decks, which feed LAUNCH through 50 ohm and the
+control pins through 1 kohm and a kit buffer. The inverters make the edges that reach the detector, so the
+edges are real, but the rule of a real source impedance is not met there. It stands in ``signoff/pending`` until
+the deck gains the resistors and the model bench is run again.
