@@ -175,7 +175,7 @@ def detector_trials():
 
 
 def detector_deck(header, netlist, vdd):
-    """The phase detector alone, its inputs through the buffers that drive TAP10 and REFD."""
+    """The phase detector alone, its inputs from 50 ohm drivers through the buffers that drive TAP10 and REFD."""
     period = DETECTOR_TRIAL_NS
     d_points, clk_points = ["0 0"], ["0 0"]
     for number, (lead, _) in enumerate(detector_trials()):
@@ -189,8 +189,9 @@ def detector_deck(header, netlist, vdd):
              f'.include "{kit_cells()}"', f".param supply={vdd}",
              "vsupply supply 0 {supply}\nrline supply vddl 0.5",
              f"vd d_src 0 pwl({' '.join(d_points)})", f"vc c_src 0 pwl({' '.join(clk_points)})",
-             "xd1 d1 d_src vddl 0 sg13g2_inv_1\nxd2 d d1 vddl 0 sg13g2_inv_4\ncwd d 0 20f",
-             "xc1 c1 c_src vddl 0 sg13g2_inv_1\nxc2 clk c1 vddl 0 sg13g2_inv_4\ncwc clk 0 20f",
+             "rd d_src d_in 50\nrc c_src c_in 50",
+             "xd1 d1 d_in vddl 0 sg13g2_inv_1\nxd2 d d1 vddl 0 sg13g2_inv_4\ncwd d 0 20f",
+             "xc1 c1 c_in vddl 0 sg13g2_inv_1\nxc2 clk c1 vddl 0 sg13g2_inv_4\ncwc clk 0 20f",
              "vcal cal_src 0 {supply}\nrcal cal_src cal_in 1k\nxcal cal_en cal_in vddl 0 sg13g2_buf_2\ncwcal cal_en 0 40f",
              "xpd d clk cal_en early vddl 0 phase_detector",
              "cwearly early 0 40f\nxearly early_rx early vddl 0 sg13g2_buf_1",

@@ -26,12 +26,12 @@ C {lab_pin.sym} -300 410 0 1 {name=l2 lab=T1}
 C {lab_pin.sym} -300 440 0 1 {name=l3 lab=T2}
 C {lab_pin.sym} -300 470 0 1 {name=l4 lab=T3}
 C {lab_pin.sym} -300 500 0 1 {name=l5 lab=T4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPR l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=MPR l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 120 -230 120 -300 {lab=VDDL}
 N 120 -170 120 -90 {lab=S}
 N 120 -200 160 -200 {lab=VDDL}
 N 160 -200 160 -300 {lab=VDDL}
-T {reset only, kept weak so that its crowbar on the launch edge is small against the starving current} -20 -265 0 0 0.2 0.2 {}
+T {reset pull-up 4 um: the line is at rest 14 ns after LAUNCH falls at ss_hot (29 ns at 1.5 um); its crowbar on the launch edge adds 3% to the stage, which the trim takes up} -20 -265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=MSW l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 80 -200 40 -200 {lab=IN}
 N 40 -200 40 -60 {lab=IN}
