@@ -38,8 +38,25 @@ xdut launch ref iref t0 t1 t2 t3 t4 pulse_en cal_en early outp outn vddl vssl vd
 xlogic launch rstn early override_en override4 override3 override2 override1 override0 t4 t3 t2 t1 t0 pulse_en cal_en
 + cal_done vddd vssd cal_sar_logic
 
+* stack compliance replica
+* A bench copy of the bias and one PA unit with its switch on measures the unit stack's compliance at the run's
+* own corner. It is not part of the IP and shares only ground with the generator. Its supply and reference are
+* steady, so the operating point at time 0 biases it. Its drain is swept in the transient, because a dc command
+* after the transient would start cal_sar's co-simulation a second time, which d_cosim refuses. The ramp is slow
+* enough that the charging current of the unit's nodes moves the compliance about 1 mV above a DC sweep.
+.param sweep_start=50n sweep_stop=1450n
+vreplica replica_src 0 {vdd}
+rreplica replica_src replica_vdd 0.1
+ireplica replica_vdd replica_iref {iref_value}
+rreplica_iref replica_iref 0 1meg
+xreplica_bias replica_iref replica_vbn replica_vcas replica_vstp replica_vstn replica_vdd 0 0 bias
+xreplica_unit replica_vdd replica_vbn replica_vcas replica_drain 0 pa_unit
+vreplica_drain replica_drain_src 0 pwl(0 1.25 {sweep_start} 1.25 {sweep_stop} 0.25)
+rreplica_drain replica_drain_src replica_drain 1
+
 .save v(ant) v(cal_done) v(pulse_en) v(clock_src) v(vdd_pcb) i(vmeasure) v(outp) v(outn) v(vssp) v(xdut.vcas) v(xdut.vbn)
 .save v(xdut.vddl) v(vssl) v(xdut.vddd) v(vssd) v(precise)
+.save v(replica_drain) i(vreplica_drain)
 .save @r.xpackage.rbond_vddl[i] @r.xpackage.rbond_vddd[i] @r.xpackage.rtap[i]
 .save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7) v(xdut.p8) v(xdut.p9) v(xdut.p10)
 .save v(xdut.xpa.xpa1_group1_unit1.mid_a) v(xdut.xpa.xpa1_group1_unit1.tail_a)
@@ -231,4 +248,16 @@ let onn = (v(xdut.p2) gt half) + (v(xdut.p4) gt half) + (v(xdut.p6) gt half) + (
 let lowp = v(outp) - v(vssp) + 10*(onp lt 0.5)
 let lown = v(outn) - v(vssp) + 10*(onn lt 0.5)
 let vdrain = 0.5*(lowp + lown - abs(lowp - lown))
+
+* drain junctions over VSSP
+let junction_p = v(outp) - v(vssp)
+let junction_n = v(outn) - v(vssp)
+
+* replica's sweep
+let unit_drain = v(replica_drain)
+let unit_current = -i(vreplica_drain)
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata compliance.txt unit_drain unit_current
 .endc

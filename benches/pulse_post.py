@@ -12,17 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from uwb_measure import (FIGURE_NAMES, WaveformError, crossings, integrate, lowest, measure_pulse,  # noqa: E402
                          read_wrdata, window, worst_figures)
 
-# Stack compliance by process, supply and temperature: the drain voltage at which a unit current is 1% below its
-# value at 1.2 V, from a DC sweep of pa_unit with the bias (the note on the output stage, third attempt)
-COMPLIANCE_V = {
-    ("tt", 1.2, 27): 0.624,
-    ("ss", 1.08, 85): 0.624,
-    ("ss", 1.08, -20): 0.494,
-    ("ff", 1.32, -20): 0.722,
-    ("ff", 1.08, 85): 0.627,
-}
-
 PERIOD_S = 100e-9
+PULSE_RATE_HZ = 1 / PERIOD_S
 PULSE_LEAD_S = 1e-9
 POWER_LEAD_S = 10e-9
 DENSITY_LIMITS = (-49.0, -43.0)
@@ -37,28 +28,62 @@ TAIL_FRACTION = 0.01
 # vdrain reads 10 V or more where no PA unit conducts
 IDLE_DRAIN_V = 9.0
 
-COLUMNS = ["ant", "done", "clk", "psup", "vstress", "vdrain"]
+# The stack compliance is the drain voltage at which a unit's current is 1% below its value at 1.2 V on the drain.
+COMPLIANCE_DRAIN_V = 1.2
+COMPLIANCE_DROP = 0.01
+
+COLUMNS = ["ant", "done", "clk", "psup", "vstress", "vdrain", "junction_p", "junction_n"]
+REPLICA_COLUMNS = ["unit_drain", "unit_current"]
 
 
 class RunError(Exception):
     pass
 
 
-def stack_compliance(vdd):
-    """Compliance of the unit stack at the run's process, supply and temperature."""
-    try:
-        key = (os.environ["SIGNOFF_PROCESS"], round(vdd, 3), round(float(os.environ["SIGNOFF_TEMP"])))
-    except (KeyError, ValueError) as problem:
-        raise RunError(f"SIGNOFF_PROCESS and SIGNOFF_TEMP must be set ({problem})")
-    if key not in COMPLIANCE_V:
-        raise RunError(f"no stack compliance is known for {key}")
-    return COMPLIANCE_V[key]
+def stack_compliance(drain, current):
+    """The compliance and the current at 1.2 V from a sweep of the replica unit's drain, in any order.
+
+    Where the current dips under its target more than once, the highest crossing below 1.2 V counts.
+    """
+    order = np.argsort(drain, kind="stable")
+    drain, current = np.asarray(drain)[order], np.asarray(current)[order]
+    if not drain[0] < COMPLIANCE_DRAIN_V <= drain[-1]:
+        raise RunError(f"the replica's drain spans {drain[0]:.3f} to {drain[-1]:.3f} V, which does not reach "
+                       f"{COMPLIANCE_DRAIN_V} V with room below it")
+    reference = float(np.interp(COMPLIANCE_DRAIN_V, drain, current))
+    if reference <= 0:
+        raise RunError(f"the replica unit draws {reference * 1e3:.4g} mA at {COMPLIANCE_DRAIN_V} V on its drain, "
+                       "so its current is missing or has the wrong sign")
+    target = (1 - COMPLIANCE_DROP) * reference
+
+    # Walk down from 1.2 V to the first sample at or under the target
+    under = np.flatnonzero((drain < COMPLIANCE_DRAIN_V) & (current <= target))
+    if under.size == 0:
+        raise RunError(f"the replica unit's current stays within {COMPLIANCE_DROP:.0%} of its "
+                       f"{reference * 1e3:.4f} mA down to {drain[0]:.3f} V on its drain")
+    low = under[-1]
+    high = low + 1
+    if current[high] <= target:
+        raise RunError(f"the replica unit's current falls under its target at {drain[high]:.3f} V, "
+                       f"at or above {COMPLIANCE_DRAIN_V} V")
+    fraction = (target - current[low]) / (current[high] - current[low])
+    return float(drain[low] + fraction * (drain[high] - drain[low])), reference
+
+
+def replica_compliance(folder):
+    path = folder / "compliance.txt"
+    print(f"reading {path}")
+    data = read_wrdata(path, REPLICA_COLUMNS)
+    compliance, reference = stack_compliance(data["unit_drain"], data["unit_current"])
+    print(f"replica unit: {reference * 1e3:.4f} mA at {COMPLIANCE_DRAIN_V} V on the drain, "
+          f"{COMPLIANCE_DROP:.0%} less at {compliance:.4f} V")
+    return compliance
 
 
 def describe(figures):
     if not figures.has_pulse:
         return f"no pulse ({figures.energy_pj:.3g} pJ on the load)"
-    return (f"{figures.energy_pj:.3f} pJ, rejection {figures.rejection_dbc:.2f} dBc, "
+    return (f"{figures.energy_pj:.3f} pJ on the load, rejection {figures.rejection_dbc:.2f} dBc, "
             f"peak {figures.peak_density_dbm_mhz:.2f} dBm/MHz, centre {figures.centre_ghz:.3f} GHz, "
             f"bandwidth {figures.bandwidth_ghz:.3f} GHz, mask margin {figures.mask_margin_db:.2f} dB")
 
@@ -69,16 +94,19 @@ def measure(folder, vdd):
     data = read_wrdata(path, COLUMNS)
     time = data["time"]
     print(f"{time.size} rows from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns")
-    results = {}
+    compliance = replica_compliance(folder)
+    results = {"stack_compliance_v": compliance}
 
-    # Take the stress over the whole run
+    # Take the stress and the drain junctions over the whole run
     device_vmax = float(data["vstress"].max())
+    junction = max(float(data["junction_p"].max()), float(data["junction_n"].max()))
 
     # Find CAL_DONE and the launches
     done = crossings(time, data["done"], vdd / 2)
     if done.size == 0:
         print("CAL_DONE never rises through VDD/2, so the run holds no calibrated pulse")
         results["device_vmax_v"] = device_vmax
+        results["drain_junction_v"] = junction
         return results
     print(f"CAL_DONE rises at {done[0] * 1e9:.3f} ns")
     launches = crossings(time, data["clk"], vdd / 2)
@@ -118,21 +146,22 @@ def measure(folder, vdd):
     else:
         print("no spectral figures, because a window after CAL_DONE holds no pulse")
 
-    # Average the power over one period
+    # Average the supply power over one period, and give it as energy per pulse
     power_start = launches[0] - POWER_LEAD_S
-    energy = integrate(time, data["psup"], power_start, power_start + PERIOD_S)
-    results["average_power_mw"] = energy / PERIOD_S * 1e3
+    supply_energy = integrate(time, data["psup"], power_start, power_start + PERIOD_S)
+    results["average_power_mw"] = supply_energy / PERIOD_S * 1e3
+    results["energy_pj"] = results["average_power_mw"] * 1e-3 / PULSE_RATE_HZ * 1e12
 
     # Find the drain headroom in the pulse windows
     drain = min(lowest(time, data["vdrain"], start, stop) for start, stop in windows)
     if drain < IDLE_DRAIN_V:
-        compliance = stack_compliance(vdd)
         print(f"lowest conducting drain {drain:.3f} V, compliance {compliance:.3f} V")
         results["drain_headroom_v"] = drain - compliance
     else:
         print("no PA drain conducts in the pulse windows, so no drain headroom")
 
     results["device_vmax_v"] = device_vmax
+    results["drain_junction_v"] = junction
     return results
 
 

@@ -20,6 +20,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 let done = v(cal_done)
-wrdata pulser.txt ant done clk psup vstress vdrain pvddl pvddd pdrain
+wrdata pulser.txt ant done clk psup vstress vdrain junction_p junction_n pvddl pvddd pdrain
 .endc
 .end

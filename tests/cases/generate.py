@@ -19,6 +19,11 @@ SINGLE = [1, -3, 5, -5, 3, -1]
 WRONG_SIGN = [-1, -5, 3, -3, 5, 1]
 SQUARE = [4, -4, 4, -4]
 
+# Peak drain junctions of the calibrated pulses, and the replica unit's current at 1.2 V
+JUNCTION_P_V = 1.75
+JUNCTION_N_V = 1.70
+REPLICA_UNIT_A = 1.8e-3
+
 
 def three_copies(single):
     weights = np.zeros(len(single) + 4)
@@ -96,8 +101,9 @@ def pulser_case(name, calibrated, rng):
     emission = 0.4e-9
     burst = 10 * SEGMENT_S
     cal_done = 120e-9
-    pulses = [(WRONG_SIGN, 1.0, SEGMENT_S, 1.22, 0.30, 40.5e-3)]
-    pulses += [(THREE_COPY, scale, segment, stress, drain, 20.5e-3) for scale, segment, stress, drain in calibrated]
+    pulses = [(WRONG_SIGN, 1.0, SEGMENT_S, 1.22, 0.30, 40.5e-3, 1.45, 1.40)]
+    pulses += [(THREE_COPY, scale, segment, stress, drain, 20.5e-3, JUNCTION_P_V, JUNCTION_N_V)
+               for scale, segment, stress, drain in calibrated]
 
     # Build the antenna voltage
     ant_t, ant_v = [0.0], [0.0]
@@ -133,15 +139,33 @@ def pulser_case(name, calibrated, rng):
 
     psup_t, psup_v = bumps(0.5e-3, 5)
     drain_t, drain_v = bumps(10.0, 4)
+    junction_p_t, junction_p_v = bumps(vdd, 6)
+    junction_n_t, junction_n_v = bumps(vdd, 7)
     stress_t, stress_v = bumps(0.9, 3)
     stress_t = [0.0, 10e-9, 10.1e-9, 10.2e-9] + stress_t[1:]
     stress_v = [0.9, 0.9, 1.35, 0.9] + stress_v[1:]
 
     # Merge the breakpoints
-    time = np.unique(np.concatenate([ant_t, done_t, clk_t, psup_t, stress_t, drain_t]))
-    signals = [(ant_t, ant_v), (done_t, done_v), (clk_t, clk_v), (psup_t, psup_v), (stress_t, stress_v), (drain_t, drain_v)]
+    signals = [(ant_t, ant_v), (done_t, done_v), (clk_t, clk_v), (psup_t, psup_v), (stress_t, stress_v), (drain_t, drain_v),
+               (junction_p_t, junction_p_v), (junction_n_t, junction_n_v)]
+    time = np.unique(np.concatenate([t for t, _ in signals]))
     table = np.column_stack([time] + [np.interp(time, t, v) for t, v in signals])
-    write(name, ["time", "ant", "done", "clk", "psup", "vstress", "vdrain"], table)
+    write(name, ["time", "ant", "done", "clk", "psup", "vstress", "vdrain", "junction_p", "junction_n"], table)
+
+
+def replica_current(drain):
+    """A unit current whose compliance is 0.53 V: 0.5%/V of slope down to 0.6 V, then 10%/V."""
+    drain = np.asarray(drain, dtype=float)
+    upper = 1 - 0.005 * (1.2 - drain)
+    lower = 0.997 - 0.1 * (0.6 - drain)
+    return REPLICA_UNIT_A * np.where(drain >= 0.6, upper, lower)
+
+
+def replica_case(name):
+    """The replica's drain held at 1.25 V, swept down to 0.25 V and held there, on an uneven time grid."""
+    time = np.concatenate((np.arange(0.0, 40e-9, 3e-9), np.arange(40e-9, 1500e-9, 0.9e-9)))
+    drain = np.interp(time, [0.0, 50e-9, 1450e-9, 1500e-9], [1.25, 1.25, 0.25, 0.25])
+    write(name, ["time", "unit_drain", "unit_current"], np.column_stack((time, drain, replica_current(drain))))
 
 
 def main():
@@ -164,6 +188,9 @@ def main():
     louder = (1.1, 1.02 * SEGMENT_S, 1.28, 0.62)
     pulser_case("pulser_nominal_first.txt", [nominal, louder], rng)
     pulser_case("pulser_nominal_second.txt", [louder, nominal], rng)
+
+    # Write the replica's sweep
+    replica_case("replica_sweep.txt")
 
 
 if __name__ == "__main__":
