@@ -36,10 +36,13 @@ come from the real-number model, the logic rows from Icarus and the stock OpenRO
 | bandwidth | pulser | at least 1 GHz | 1.631 | 1.619 | 1.633 | 1.658 |
 | function (mask margin) | pulser | at least 0 dB | 2.42 | 4.21 | 3.87 | 3.65 |
 | average_power | pulser | at most 1.2 mW, tt | 0.817 | | | |
+| energy_per_pulse (project) | pulser | at most 50 pJ, stretch, tt | not run in CI yet | | | |
 | drain_headroom (project) | pulser | at least 0 V | 0.134 | 0.021 | 0.133 | 0.133 |
 | device_voltage (project) | pulser | at most 1.32 V | 1.3057 | 1.1852 | 1.1934 | **1.4207** |
+| device_soa (project) | pulser | at most 1.6 V | 1.3057 | 1.1852 | 1.1934 | 1.4207 |
 | rejection_stretch | pulser | at most -40 dBc, stretch | -47.48 | | | |
 | untrimmed_device_voltage (project) | untrimmed, code 15 | at most 1.32 V | 1.2683 | 1.1544 | 1.1745 | **1.3858** |
+| untrimmed_device_soa (project) | untrimmed, code 15 | at most 1.6 V | 1.2683 | 1.1544 | 1.1745 | 1.3858 |
 | centre_untrimmed | untrimmed, code 15 | none, stretch | 3.838 | 2.879 | 2.945 | 4.721 |
 | calibration_error | calibration | at most 1 code | 0 | 0 | 0 | 1 |
 | calibration_cycles | calibration | at most 32 | 21 | 21 | 21 | 21 |
@@ -61,7 +64,9 @@ The search ends on codes 15, 4, 5 and 24 (best codes 15, 4, 5 and 25), a few cod
 corner. The untrimmed run holds code 15, the code that the search picks at tt. The device voltage at ff_cold is
 set by the tap gates, each of whose stages rings past its rails on its edges, which no static CMOS stage on a
 1.32 V rail avoids (the note on the ring of the P lines); until commit d47d2f4 the bench read only the PA devices
-and the on-die rails, and until commit 5d41fd2 only the tap gates' output devices. The array row of
+and the on-die rails, and until commit 5d41fd2 only the tap gates' output devices. Both device-voltage rows
+name the records of the three attempts on that ring as out of reach. The rows device_soa and untrimmed_device_soa,
+added after the CI run, judge the same figures against the 1.6 V of the kit's lv model cards. The array row of
 `signoff/pa_array.toml` is judged on the array's extraction with the bias from its schematic, and signoff counts
 it as a schematic figure because the bias has no layout. The whole-circuit benches were not run on the schematic
 array for this cut, so how far the extraction moves each figure is not measured here. The note on the output
@@ -131,7 +136,7 @@ finger the array has 3,368 devices, and an output-stage run took ten times as lo
 
 | Bench | Kind | Figures |
 |---|---|---|
-| pulser | deck, `benches/pulse_post.py` | rejection_dbc, peak_density_dbm_mhz, centre_ghz, bandwidth_ghz, mask_margin_db, average_power_mw, drain_headroom_v, device_vmax_v |
+| pulser | deck, `benches/pulse_post.py` | rejection_dbc, peak_density_dbm_mhz, centre_ghz, bandwidth_ghz, mask_margin_db, average_power_mw, energy_pj, drain_headroom_v, stack_compliance_v, device_vmax_v, drain_junction_v |
 | untrimmed | deck, the same post script | the same figures at the typical calibrated code, held by the override pin |
 | calibration | command, `benches/calibration.py` | code_error, cycles, best_code, chosen_code, ten_stage_delay_ns, trim_step_pct, trim_step_min_pct |
 | ratio | deck, 30 mismatch samples | ratio_error_pct and each PA's error |
@@ -147,7 +152,15 @@ finger the array has 3,368 devices, and an output-stage run took ten times as lo
 The pulser deck starts from a supply ramp fed through the package's supply and ground bond wires, releases reset
 as the ramp ends, lets cal_sar search in d_cosim, and ends two pulses after CAL_DONE. The search runs at reltol
 1e-3 and the emitted pulses at the project's 1e-4 (the note on time steps gives the reason). The pulser prints
-which PA device, device of a line's tap gate and voltage, or which on-die rail, sets device_vmax_v. The line bench
+which PA device, device of a line's tap gate and voltage, or which on-die rail, sets device_vmax_v.
+
+The pulser and untrimmed decks also hold a replica of the bias and one PA unit, apart from the generator, on its
+own bench supply and 100 uA reference. Its drain falls from 1.25 to 0.25 V over the first 1.4 us, and the post
+script reads the stack compliance from it (stack_compliance_v, the drain voltage at which the unit's current is 1%
+below its value at 1.2 V), so drain_headroom_v follows the unit stack at every corner. energy_pj is the supply
+energy per pulse, the average power over the 10 MHz pulse rate, and is not the pulse energy on the load that the
+post script logs for each pulse. drain_junction_v is the highest of OUTP and OUTN over VSSP over the run, and no
+row holds it, because the kit gives the same 1.6 V for Vdb to its hv devices, whose Vds may reach 3.0 V. The line bench
 reads the segment edges from the six drain currents of the array. The calibration bench sweeps the codes without the package and the PA
 array, and searches with the array in place, as its gate capacitance slows the bias. The spectrum code is the
 package `uwb_measure`, with its tests in `tests/`.
