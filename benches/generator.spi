@@ -41,9 +41,11 @@ xlogic launch rstn early override_en override4 override3 override2 override1 ove
 * stack compliance replica
 * A bench copy of the bias and one PA unit with its switch on measures the unit stack's compliance at the run's
 * own corner. It is not part of the IP and shares only ground with the generator. Its supply and reference are
-* steady, so the operating point at time 0 biases it. Its drain is swept in the transient, because a dc command
-* after the transient would start cal_sar's co-simulation a second time, which d_cosim refuses. The ramp is slow
-* enough that the charging current of the unit's nodes moves the compliance about 1 mV above a DC sweep.
+* steady, so the operating point at time 0 biases it. That operating point can need gmin stepping (it did at tt),
+* and a vmax warning of the bias resistor in the log then comes from the first, failed attempt. The drain is swept
+* in the transient, because a dc command after it would start cal_sar's co-simulation a second time, which d_cosim
+* refuses. The ramp is slow enough that the charging current of the unit's nodes moves the compliance
+* less than 2 mV above a DC sweep.
 .param sweep_start=50n sweep_stop=1450n
 vreplica replica_src 0 {vdd}
 rreplica replica_src replica_vdd 0.1

@@ -40,8 +40,8 @@ ff, 1.08 V, 85 C  -46.53                 -46.20          0.672            0.649
 ================  =====================  ==============  ===============  =============
 
 The compliance is the drain voltage at which a unit's current is 1% below its value at 1.2 V on the drain, from a
-DC sweep of one pa_unit with the bias. It is set by the slope of the output current more than by a knee, and
-bench pulser reads it from a table by process, supply and temperature. Note that ss_hot keeps no headroom in these runs, because VCAS
+DC sweep of one pa_unit with the bias. It is set by the slope of the output current more than by a knee. Bench
+pulser now measures it in every run (section Compliance in the run). Note that ss_hot keeps no headroom in these runs, because VCAS
 cannot rise above VDDL there and sits at 1.040 V during the pulses. A wider source (80 um instead of 56 um a half
 stack) would lower the compliance by another 50 mV at the cost of area and gate capacitance on VBN.
 
@@ -106,7 +106,8 @@ ff_cold     0.722           1.911 mA
 ff_hot_low  0.627           1.833 mA
 ==========  ==============  ====================================
 
-These are the DC sweeps, and bench pulser reads its compliance from them. At code 12 without mismatch,
+These are the DC sweeps, from which bench pulser took its compliance until it measured its own. At code 12
+without mismatch,
 line_mismatch reads segment widths of +8.66, -9.34, -14.10 and +14.10 ps at tt, ss_hot, ss_cold and ff_cold
 (``signoff sim signoff/uwb_pulser.toml line_mismatch --corner C --samples 0``, commit 3a332a3). Whole pulser
 runs on the extracted array of the 30 um cascode (``signoff sim signoff/uwb_pulser.toml pulser --corner C
@@ -124,3 +125,31 @@ ff_cold     -45.42          -46.25          3.912        0.855            0.133 
 The drain headroom is met at every corner, 21 mV at ss_hot, and the peak density lies at least 1.8 dB inside
 both of its limits. The centre frequency sits 41 MHz above its lower limit at tt, 20 MHz more than with the 36 um
 cascode, and the segment widths keep 0.9 ps inside their row at ss_cold and ff_cold.
+
+Compliance in the run
+---------------------
+
+The pulser and untrimmed benches measure the compliance in every run, at the run's corner, on a replica of the
+bias and one unit with its switch on. The generator deck holds the replica apart from the generator, on its own
+bench supply at VDD and its own 100 uA reference through 1 Mohm. Its drain falls from 1.25 to 0.25 V between
+50 ns and 1.45 us, and the post script takes the highest drain voltage below 1.2 V at which the unit's current is
+1% below its value at 1.2 V (stack_compliance_v). A change of the unit or the bias therefore moves the figure, and
+a corner outside the four of the specification has one.
+
+A DC sweep of the replica after the transient converged in 5 s at tt (a scratch deck, the untrimmed deck cut to
+45 ns), but d_cosim does not run cal_sar a second time in one ngspice session, and signoff voids the run on the
+messages that it then prints. The ramp charges the unit's nodes, which takes about 0.3 uA off the current near
+the knee at tt, so it reads the compliance 1.4 mV above the DC sweep (0.6251 V in the untrimmed run below against
+0.6237 V). The error lowers the headroom, which is the safe side.
+
+The runs of commit 5b1f350 (``signoff sim signoff/uwb_pulser.toml BENCH --corner C --samples 0``, two runs side
+by side) read:
+
+=================  =============  ===================  =====================  =================
+Run                Compliance, V  Compliance table, V  Unit current at 1.2 V  Drain headroom, V
+=================  =============  ===================  =====================  =================
+untrimmed, tt      0.6251         0.624                1.824 mA               0.1327
+pulser, ff_cold    0.7237         0.722                1.903 mA               0.1315
+=================  =============  ===================  =====================  =================
+
+The pulser at ff_cold also read 1.4207 V of device voltage, as before, and 1.7669 V of drain junction over VSSP.
