@@ -18,7 +18,7 @@ LEAVES := delay_cell tap_gate pa_unit bias phase_detector
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all packages netlists rtl layout extract picture sim bench mismatch crossings flow plots budget model-tables \
-	model-calibration model-yield pytest signoff test clean
+	model-calibration model-yield transistor-yield pytest signoff test clean
 
 all: netlists rtl layout extract
 
@@ -105,6 +105,11 @@ model-calibration: rtl packages
 # Record the model's rejection yield against -35 dBc over mismatch drawn from the line and ratio benches, outside CI
 model-yield: all packages
 	JOBS=$(JOBS) $(PYTHON) benches/model_records.py yield
+
+# Record the whole generator's rejection over 30 mismatch samples at tt, each at its own calibrated code, and the
+# model driven by each sample's measured block errors, outside CI
+transistor-yield: all packages
+	JOBS=$(JOBS) $(PYTHON) benches/transistor_yield.py
 
 # Redraw the datasheet's plots from the signoff run of uwb_pulser
 plots: packages
