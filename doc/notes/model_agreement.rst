@@ -95,6 +95,81 @@ The specification holds the model to 2 dB at tt only; the other corners are reco
 ``model/corners`` and the figures in ``model/records/corners.txt`` are from these runs. At the other corners
 attempt 2 had read 5.31 dB at ss_hot, 2.40 dB at ss_cold and 0.23 dB at ff_cold.
 
+Agreement over mismatch
+-----------------------
+
+The bench ``generator_mismatch`` runs the circuit of the pulser bench, from the supply ramp through the search
+of cal_sar in d_cosim to two pulses after CAL_DONE, so every mismatch sample settles on its own code. It lives
+in ``signoff/transistor_yield/transistor_yield.toml``, outside the files that CI runs, and its two rows are
+stretch rows, one over the samples and one at the nominal point. The nominal row is there because signoff runs
+the nominal point beside the samples only for a bench that has a row without samples. ``make
+transistor-yield`` runs the bench over 30 fixed-seed samples at tt, reads each sample's block errors, drives
+the model with them, and writes ``model/records/transistor_yield.txt``. A sample whose run or reading fails is
+listed as failed and counts as missing -35 dBc and as missing the 2 dB agreement.
+
+The three PAs' drain pairs are joined inside the top level, and the current in a drain bond wire carries the
+drain capacitance's current as well. The bench therefore sums the channel current (``ids``) of the 18
+cascodes on each PA drain, found in the array's extraction by their gate on VCAS. The PSP model reports ``ids``
+in the forward direction that it takes from the bias, so a cascode extracted with source and drain swapped also
+reads a positive current, and every term adds. The taps are read at VDD/2, the segment edges at half of each
+segment's plateau as in the line bench, and each group's current as the median through the middle half of its
+segment on its own PA's drain, where no other group conducts. Both emitted launches are read and averaged.
+
+Each sample's errors are taken against the nominal run in the form that the model reads:
+
+================  ============================================================================================
+Error             Measured as
+================  ============================================================================================
+stage k, 1 to 10  tap k less tap k-1, over the nominal stage k scaled to the sample's code by the model's
+                  delay table, less one
+stage 0           tap 0 from the launch edge, against the nominal tap 0 moved by the change of one mean stage
+                  between the codes, over the mean stage at the sample's code
+start, stop       the segment's start from tap k-1 and its stop from tap k, less the nominal offsets, in ps
+unit              the group's current over its nominal current, less one, given to every unit of the group
+================  ============================================================================================
+
+The model holds its segment offsets for every code, so the edge errors are not scaled. The model is then run
+twice on each sample with the parameter files of ``model/corners/tt``, once with its own search and once held
+at the code that the transistors chose, and each run goes through the package deck of the model bench.
+
+Before the record is trusted, the script checks the reading. In the model bench's unit run at code 15
+(``make transistor-yield`` repeats it, with the drain probes and the channel currents saved side by side), the
+channel currents read the group plateaus 0.74% below the probes on average (-1.86 to +1.42%) and the segment
+edges earlier by 7.6 ps at the start and 15.5 ps at the stop, which is the drain capacitance charging through
+the 20 ohm probes. The nominal generator run reads its group currents 2.27% below ``blocks.txt`` (-3.71 to
++1.88%), its start offsets 0.8 ps and its stop offsets 8.5 ps below, and its mean stage 0.22% below the model's
+stage at code 15 with its emission scale. Between the two launches of the nominal run the errors read 0.03%
+a stage, 0.04 ps an edge and 0.23% a unit, which is the floor of the reading. Every sample is measured against
+the nominal run of the same bench, so the offsets between the benches cancel.
+
+With two samples (run ``yield_dev``, ``signoff sim signoff/transistor_yield/transistor_yield.toml
+generator_mismatch --corner tt --samples 2 -j 3 --out build/signoff/yield_dev``, with the bench of commit
+b4ee782) the model agrees within 2 dB in both samples:
+
+=======  ====  ============  ========  =========  ========  ===========  ============  ==========
+Sample   Code  Transistors,  Stage     Edge       Unit      Model, own   Model, held   Difference
+               dBc           sigma, %  sigma, ps  sigma, %  search, dBc  at the code,
+                                                                         dBc
+=======  ====  ============  ========  =========  ========  ===========  ============  ==========
+nominal  15    -47.48        0         0          0         -47.35       -47.35        +0.13 dB
+1        14    -36.69        0.99      1.82       0.61      -35.58       -35.58        +1.12 dB
+2        14    -45.07        0.17      1.66       0.45      -44.34       -44.34        +0.73 dB
+=======  ====  ============  ========  =========  ========  ===========  ============  ==========
+
+The model's own search ends on the transistors' code in both samples, so one difference stands for both runs.
+A positive difference means that the model reads the worse rejection. The edge and unit sigmas of these samples lie above the figures of the line
+and ratio benches that ``make model-yield`` draws from (1.53 ps and 0.32%). In scratch replays of the model held
+at code 14 on each error kind alone, sample 1 read -39.85 dBc with the stage errors, -37.86 dBc with the edge
+errors and -43.24 dBc with the unit errors, against -46.44 dBc without mismatch, so all three terms count.
+
+The specification compares the model with the transistors within 2 dB of rejection. Until the model agrees
+within 2 dB in every sample of the full record, quote the transistor record, not the model's yield record,
+for the yield over mismatch.
+
+For the full record, run ``make transistor-yield JOBS=3``. It takes 31 runs of 14 to 16 minutes on one core,
+about 8 CPU hours, or close to three hours on three cores, and the model half takes a few minutes more. It
+overwrites ``model/records/transistor_yield.txt``, which holds the two samples above until then.
+
 Bench gap
 ---------
 

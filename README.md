@@ -69,7 +69,10 @@ stage gives the effect of drain capacitance with ideal gate pulses (0.27 dB of p
 each drain at tt). The open items, with their attempts, are in `signoff/pending`, and the crossings of the
 ranges, where every row but the device voltage at ff_cold_wcs is met, in the note on crossings. The model's
 records (every corner, the trim search at 65 targets, the yield over mismatch) are in `model/records`, and the
-datasheet, `doc/datasheet.rst`, describes the IP for its users.
+datasheet, `doc/datasheet.rst`, describes the IP for its users. The transistor record over mismatch in
+`model/records/transistor_yield.txt` holds two samples so far (run yield_dev of the bench of commit b4ee782):
+-36.69 and -45.07 dBc on code 14, which the model, driven by each sample's measured errors, reads within
+1.12 and 0.73 dB. The note on model agreement describes it.
 
 ## Using it
 
@@ -95,6 +98,7 @@ stands on the list of open items, `signoff/pending`.
 | `make model-tables` | Runs the model bench at every corner and keeps each corner's tables under `model/corners`, outside CI |
 | `make model-calibration` | Records the model's trim search at every target and corner in `model/records`, outside CI |
 | `make model-yield` | Records the model's rejection yield over mismatch in `model/records`, outside CI |
+| `make transistor-yield JOBS=3` | Runs the whole generator over 30 mismatch samples at tt, each at its own calibrated code, and records each sample's rejection beside the model driven by that sample's measured errors in `model/records/transistor_yield.txt`, outside CI (about 8 CPU hours) |
 
 `make sim` and `make test` each build from source and first run `make packages`, which installs the Python
 packages that the post scripts, tests and plots import (numpy, pytest and matplotlib) with pip, once a build
@@ -138,6 +142,7 @@ finger the array has 3,368 devices, and an output-stage run took ten times as lo
 | line_mismatch | deck, 30 mismatch samples | line_rejection_dbc, drain_rejection_dbc, stage and edge sigma, segment widths (odd, even, mean) at the unit currents |
 | array (pa_array) | deck, `benches/array_post.py` | weight_error_pct, the charge of each group against its weight |
 | model | command, `benches/model.py` | rejection_delta_db, the model's and the transistors' rejection, peak density and centre, the model's code, delay table, unit currents and detector figures |
+| generator_mismatch | command, `benches/generator_mismatch.py`, in `signoff/transistor_yield/transistor_yield.toml` | the pulser's figures and chosen_code, with the taps and each PA's drain currents of the emitted pulses for the transistor record |
 | model_table | command, `benches/model.py table` | model_step_uniformity_pct and the model's delay table alone, from the sweep of the line |
 | flow | command, `flow/run.py` | worst_slack_ns, violations, the setup and hold slack at each corner, and each kind of violation |
 | logic | command, `benches/logic.py search`, no corners | failures, cases, checks: cal_sar around the real-number model in Icarus |
