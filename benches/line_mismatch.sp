@@ -2,7 +2,7 @@
 .include ../spice/delay_line.spice
 .include ../spice/pa_array.spice
 
-.param code=12 iref_value=100u
+.param code=10 iref_value=100u
 
 * supplies with their pad resistance
 vsupply supply 0 {vdd}

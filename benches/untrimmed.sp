@@ -3,7 +3,7 @@
 
 * code that calibration picks at tt, held from reset; the clock starts once the bias has settled
 * The controller that drives the override pins ramps with the board supply.
-.param override_code=15 clock_start=1400n
+.param override_code=14 clock_start=1400n
 vovr_en override_en_src 0 pwl(0 0 {ramp_start} 0 {ramp_stop} {vdd})
 rovr_en override_en_src override_en 1k
 vovr4 override4_src 0 pwl(0 0 {ramp_start} 0 {ramp_stop} {vdd*floor(override_code/16)})
