@@ -3,7 +3,8 @@ Design review
 
 The plan of the generator was reviewed before design work by reviewers who worked concrete cases through it.
 A second set of cases, found by reading the plan and the specification, came later. The cases T1 to T11 come
-from the review of the first transistor cut and of the revised plan that followed it. This table keeps every
+from the review of the first transistor cut and of the revised plan that followed it, and V1 to V6 and U1 to U5
+from the review of the built specification and of the plan after it. This table keeps every
 finding, its failing case, how severe it is, the fix, and the test or run that covers it. Where the covering run
 is not built yet, the table says so, and the item is listed in ``signoff/pending``.
 
@@ -265,3 +266,53 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
      - Separate bounds: 10 ns from those pins to a flop's clear and 15 ns to an output. Pins on the top and bottom
        edges only (routing in 9 s).
      - Rows logic_slack and logic_violations (bench flow); note on the physical design of cal_sar.
+   * - V1
+     - The model's yield record (196 of 200 draws at or below -35 dBc at 1.53 ps edges) was more optimistic than
+       the ideal pulse at the same sigmas (15% of draws past -35 dBc), and had never been set against the whole
+       generator over mismatch on transistors.
+     - High
+     - A record of the whole generator at tt over 30 fixed-seed mismatch samples, each calibrating itself, and the
+       model driven by each sample's measured stage, edge and group errors beside it. The datasheet quotes the
+       transistor record for yield until the model agrees within 2 dB in every sample.
+     - ``make transistor-yield`` (bench generator_mismatch, ``model/records/transistor_yield.txt``); note on model
+       agreement.
+   * - V3
+     - drain_headroom took the stack's compliance from a table of earlier DC sweeps keyed by corner, so it did not
+       follow a change of the unit stack, and a corner missing from the table had no figure.
+     - Medium
+     - The pulser and untrimmed decks hold a replica of the bias and one PA unit on their own bench supply and
+       reference, whose drain is swept in the same transient, and the post script reads the compliance from it
+       (stack_compliance_v). A DC sweep after the transient would start cal_sar's co-simulation a second time.
+     - Row drain_headroom (pulser, every corner); figure stack_compliance_v.
+   * - V5
+     - How far the extraction of the array moves each figure was not measured.
+     - Medium
+     - The pulser on the schematic array at tt and ss_hot beside the same runs on the extracted array (README,
+       Results).
+     - Runs ``signoff sim ... pulser --schematic`` at tt and ss_hot, outside CI.
+   * - V6
+     - The 1.32 V device rows are unmet at ff_cold by the Miller ring of every static stage of the tap gates, and
+       nothing held the devices to the kit's safe operating area.
+     - Medium
+     - device_voltage and untrimmed_device_voltage name the records of their three attempts as out of reach.
+       Rows device_soa and untrimmed_device_soa hold Vgs, Vgd and Vds of every probed device to the 1.6 V of the
+       kit's lv model cards at every corner.
+     - Rows device_voltage, untrimmed_device_voltage, device_soa and untrimmed_device_soa (pulser and untrimmed,
+       every corner).
+   * - U1
+     - The kit lists 1.6 V for Vdb as well, and the PA drains reach 1.77 V over VSSP at ff_cold, so a 1.6 V row
+       over every voltage fails, although the kit gives its hv devices the same Vdb entry with a Vds limit of
+       3.0 V.
+     - High
+     - The 1.6 V rows hold Vgs, Vgd and Vds only. The drains' junction voltage over VSSP is printed beside them
+       (drain_junction_v), and no row holds it, for that reason.
+     - Figure drain_junction_v (pulser and untrimmed, every corner).
+   * - T19
+     - Found while timing CI: the line took 11 ns to come back to rest after LAUNCH fell at ff_cold and 29 ns at
+       ss_hot, one stage at a time through the 1.5 um reset pMOS. That is longer than the 18.75 ns that a launch
+       spacing of 31.25 ns leaves, and the crawl took more than half of the time points of each search cycle of
+       the pulser, which ran past signoff's 30 minutes at ff_cold under CI's load.
+     - Medium
+     - A 4 um reset pMOS (5.5 ns at ff_cold, 14 ns at ss_hot) and the KLU solver; the search ends one code lower
+       at every corner.
+     - Note on the reset of the delay line; note on CI time; calibration at every corner.

@@ -79,21 +79,24 @@ package reads a slow-down of 1.3% while emitting, whereas the transistors' centr
 the slow-down set to 2.4% the model reads 3.852 GHz and -47.82 dBc (scratch replay of model_a2's unit run), so
 the line's timing while emitting is the next term to bring in, from the transistors' own taps.
 
-The model bench at every corner (``make model-tables``, commit ef33d34, with the model's delay table split
-into its own bench, runs model_tt, model_ss_hot, model_ss_cold and model_ff_cold) reads:
+The model bench at every corner (``make model-tables`` at commit 24c90cf, on the line with the
+4 um reset pMOS of the note on the reset of the delay line, runs model_tt, model_ss_hot, model_ss_cold and
+model_ff_cold) reads:
 
 =========  ===========  ================  ===========  ====
 Corner     Model, dBc   Transistors, dBc  Difference   Code
 =========  ===========  ================  ===========  ====
-tt         -47.35       -47.45            0.10 dB      15
-ss_hot     -50.85       -50.41            0.44 dB      4
-ss_cold    -50.75       -49.57            1.18 dB      5
-ff_cold    -46.35       -46.23            0.12 dB      24
+tt         -47.09       -48.05            0.97 dB      14
+ss_hot     -49.30       -49.66            0.35 dB      3
+ss_cold    -49.52       -49.13            0.40 dB      4
+ff_cold    -46.40       -46.38            0.03 dB      23
 =========  ===========  ================  ===========  ====
 
 The specification holds the model to 2 dB at tt only; the other corners are records. Their tables under
-``model/corners`` and the figures in ``model/records/corners.txt`` are from these runs. At the other corners
-attempt 2 had read 5.31 dB at ss_hot, 2.40 dB at ss_cold and 0.23 dB at ff_cold.
+``model/corners`` and the figures in ``model/records/corners.txt`` are from these runs. On the line with the
+1.5 um reset pMOS (commit ef33d34) the same bench read 0.10, 0.44, 1.18 and 0.12 dB, and attempt 2 had read
+5.31 dB at ss_hot, 2.40 dB at ss_cold and 0.23 dB at ff_cold. The model's centre still lies 37 to 56 MHz above
+the transistors' at every corner.
 
 Agreement over mismatch
 -----------------------
@@ -173,8 +176,6 @@ overwrites ``model/records/transistor_yield.txt``, which holds the two samples a
 Bench gap
 ---------
 
-The detector trials of the model bench drive the D and CLK inverters (sg13g2_inv_1 then inv_4) from ideal PWL
-sources with no series resistance, unlike the bench's other decks, which feed LAUNCH through 50 ohm and the
-control pins through 1 kohm and a kit buffer. The inverters make the edges that reach the detector, so the
-edges are real, but the rule of a real source impedance is not met there. It stands in ``signoff/pending`` until
-the deck gains the resistors and the model bench is run again.
+The detector trials of the model bench first drove the D and CLK inverters (sg13g2_inv_1 then inv_4) from
+ideal PWL sources with no series resistance, unlike the bench's other decks. Each source now feeds its inverter
+through 50 ohm (commit c201e5e), and the runs above were made with it.
