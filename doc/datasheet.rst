@@ -116,7 +116,7 @@ Operating conditions
 Results
 -------
 
-.. list-table:: Results (CI run of commit 5db754a unless stated; tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -20 C, ff_cold 1.32 V -20 C)
+.. list-table:: Results (CI run of commit a411b90 unless stated; tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -20 C, ff_cold 1.32 V -20 C)
    :header-rows: 1
 
    * - Figure
@@ -128,52 +128,59 @@ Results
      - Run and source
    * - Side-band rejection, 0.96 to 1.61 GHz
      - at most -35 dBc
-     - -47.48
-     - -49.94
-     - -48.89
-     - -46.25
+     - -48.01
+     - -49.29
+     - -48.23
+     - -46.36
      - pulser, extracted array
    * - Peak density
      - -49 to -43 dBm/MHz
-     - -45.74
-     - -47.20
-     - -47.06
-     - -45.42
+     - -45.78
+     - -47.35
+     - -47.28
+     - -45.43
      - pulser, extracted array
    * - Centre frequency
      - 3.8 to 4.2 GHz
-     - 3.841
-     - 3.852
-     - 3.851
-     - 3.912
+     - 3.858
+     - 3.878
+     - 3.881
+     - 3.919
      - pulser, extracted array
    * - -10 dB bandwidth
      - at least 1 GHz
-     - 1.631
-     - 1.619
-     - 1.633
-     - 1.658
+     - 1.637
+     - 1.628
+     - 1.646
+     - 1.660
      - pulser, extracted array
    * - Margin to the FCC indoor mask
      - at least 0 dB
-     - 2.42
-     - 4.21
-     - 3.87
-     - 3.65
+     - 2.81
+     - 4.91
+     - 4.70
+     - 3.82
      - pulser, extracted array
    * - Average power
      - at most 1.2 mW at tt
-     - 0.817
-     - 0.599
-     - 0.588
-     - 1.022
+     - 0.811
+     - 0.594
+     - 0.582
+     - 1.011
+     - pulser, extracted array
+   * - Supply energy per pulse
+     - 50 pJ at tt, stretch goal
+     - 81.1 (goal missed)
+     - 59.4
+     - 58.2
+     - 101.1
      - pulser, extracted array
    * - Calibrated code (best code)
      - within 1 code
-     - 15 (15)
+     - 14 (14)
+     - 3 (3)
      - 4 (4)
-     - 5 (5)
-     - 24 (25)
+     - 24 (24)
      - calibration, schematic
    * - LAUNCH cycles to CAL_DONE
      - at most 32
@@ -184,53 +191,67 @@ Results
      - calibration, schematic
    * - Trim step at the code
      - at most 3.3%
-     - 2.49%
-     - 3.01%
-     - 3.09%
-     - 1.89%
+     - 2.57%
+     - 2.99%
+     - 3.07%
+     - 1.97%
      - calibration, schematic
    * - Drain headroom over the stack's compliance
      - at least 0 V
-     - 0.134
+     - 0.132
      - 0.021
-     - 0.133
-     - 0.133
-     - pulser, extracted array
+     - 0.130
+     - 0.132
+     - pulser, extracted array, compliance measured in the run
    * - Highest device voltage
      - at most 1.32 V
-     - 1.306
-     - 1.185
-     - 1.193
-     - 1.421 (unmet)
+     - 1.305
+     - 1.186
+     - 1.192
+     - 1.420 (unmet)
      - pulser, extracted array
-   * - Centre frequency untrimmed, code 15
+   * - Highest device voltage against the kit's safe operating area
+     - at most 1.6 V
+     - 1.305
+     - 1.186
+     - 1.192
+     - 1.420
+     - pulser, extracted array
+   * - Drain junction over VSSP
+     - no limit
+     - 1.600
+     - 1.399
+     - 1.413
+     - 1.767
+     - pulser, extracted array
+   * - Centre frequency untrimmed, code 14
      - reported
-     - 3.838
-     - 2.879
-     - 2.945
-     - 4.721
+     - 3.853
+     - 2.891
+     - 2.963
+     - 4.734
      - untrimmed, extracted array
    * - Highest device voltage untrimmed
-     - at most 1.32 V
+     - at most 1.32 V (1.6 V)
      - 1.268
-     - 1.154
+     - 1.155
      - 1.175
-     - 1.386 (unmet)
+     - 1.386 (unmet at 1.32 V)
      - untrimmed, extracted array
    * - Segment width less a stage
      - within 15 ps
-     - +8.66
-     - -9.34
-     - -14.10
-     - +14.10
-     - line_mismatch, extracted array
+     - +8.32
+     - -9.85
+     - -14.73
+     - +13.94
+     - line_mismatch, code 10, extracted array
    * - Odd against even segment width
      - within 1 ps
-     - 0.42
-     - 0.50
-     - 0.48
-     - 0.42
-     - line_mismatch, extracted array
+     - 0.47
+     - 0.53
+     - 0.52
+     - 0.41
+     - line_mismatch, code 10, extracted array
    * - Weight error of the array
      - within 1%
      - -1.27% (unmet)
@@ -247,17 +268,17 @@ Results
      - ratio, 30 samples, extracted array
    * - Line rejection over mismatch, each sample
      - at most -35 dBc
-     - -46.3 to -30.3, 9 of 30 miss
+     - -45.2 to -30.2, 10 of 30 miss
      -
      -
      -
      - line_mismatch, 30 samples, extracted array
    * - Model against transistors, rejection
      - at most 2 dB at tt
-     - 0.10
-     - 0.44
-     - 1.18
-     - 0.12
+     - 0.97
+     - 0.35
+     - 0.40
+     - 0.03
      - model; tt from CI, others from make model-tables
    * - Calibration logic: bench failures, unknown outputs after reset
      - 0 and 0
@@ -278,7 +299,7 @@ The PA array is simulated from its extraction (merged fingers, capacitance only)
 schematic with estimated wire loads; signoff counts every figure as a schematic figure because only the array
 is drawn. The mismatch rows come from 30 fixed-seed samples at tt. Average power is specified at tt only, and
 the other corners are given for information. The model's figures at ss_hot, ss_cold and ff_cold come from its
-runs in ``make model-tables`` (commit ef33d34).
+runs in ``make model-tables`` (commit 24c90cf).
 
 .. image:: plots/density.png
 
@@ -303,13 +324,13 @@ With OVERRIDE_EN high, the trim code is OVERRIDE[4:0] and pulses are emitted at 
 to set a stored code, or to measure the delay line at a chosen code. An override that arrives while the search
 runs clears it, and the search restarts from reset's state when OVERRIDE_EN falls. After CAL_DONE, OVERRIDE_EN
 selects between the override code and the stored code. The untrimmed rows of the results hold the code that the search
-picks at tt (15) at every corner, and show the centre-frequency drift of an untrimmed part.
+picks at tt (14) at every corner, and show the centre-frequency drift of an untrimmed part.
 
 Power
 -----
 
 The average power over one 100 ns period, from 10 ns before the first launch after CAL_DONE, drawn from the
-board supply through each pin (bench pulser, CI run of commit 5db754a, read by ``doc/plots.py``), in mW:
+board supply through each pin (bench pulser, CI run of commit a411b90, read by ``doc/plots.py``), in mW:
 
 .. list-table::
    :header-rows: 1
@@ -320,30 +341,30 @@ board supply through each pin (bench pulser, CI run of commit 5db754a, read by `
      - ss_cold
      - ff_cold
    * - VDDL (delay line, bias, detector)
-     - 0.216
-     - 0.153
+     - 0.212
+     - 0.152
      - 0.147
-     - 0.301
+     - 0.292
    * - VDDD (tap gates, cal_sar)
      - 0.300
-     - 0.221
-     - 0.221
-     - 0.377
+     - 0.220
+     - 0.219
+     - 0.376
    * - PA drains (balun centre tap)
-     - 0.185
-     - 0.120
-     - 0.115
+     - 0.184
+     - 0.117
+     - 0.111
      - 0.217
    * - IREF and the rest
-     - 0.115
+     - 0.116
      - 0.105
      - 0.105
      - 0.126
    * - Total
-     - 0.816
-     - 0.599
-     - 0.588
-     - 1.022
+     - 0.811
+     - 0.594
+     - 0.582
+     - 1.011
 
 The specification limits the average power to 1.2 mW at tt. The largest share is VDDD's, which charges the P
 lines, each loaded with about 0.9 pF of switch gates.
@@ -375,37 +396,66 @@ on the side-band rejection.
      - Difference
      - Code
    * - tt
-     - -47.35
-     - -47.45
-     - 0.10 dB
-     - 15
+     - -47.09
+     - -48.05
+     - 0.97 dB
+     - 14
    * - ss_hot
-     - -50.85
-     - -50.41
-     - 0.44 dB
-     - 4
+     - -49.30
+     - -49.66
+     - 0.35 dB
+     - 3
    * - ss_cold
-     - -50.75
-     - -49.57
-     - 1.18 dB
-     - 5
+     - -49.52
+     - -49.13
+     - 0.40 dB
+     - 4
    * - ff_cold
-     - -46.35
-     - -46.23
-     - 0.12 dB
-     - 24
+     - -46.40
+     - -46.38
+     - 0.03 dB
+     - 23
 
-These are the model bench's runs of ``make model-tables`` (commit ef33d34); the specification holds the model
-to 2 dB at tt. The model's centre frequency lies 39 to 56 MHz above the transistors', because the line slows
+These are the model bench's runs of ``make model-tables`` (commit 24c90cf); the specification holds the model
+to 2 dB at tt. The model's centre frequency lies 37 to 56 MHz above the transistors', because the line slows
 more while it emits than the model takes from its own run.
 
 The model carries two records that are too long for CI. ``make model-calibration`` runs the trim search at
 65 reference delays with each corner's delay table, and none of the 260 searches ends more than one code from
 the best code or takes more than 32 cycles (``model/records/calibration.csv``). ``make model-yield`` draws
 200 parts at tt with the stage, segment-edge and unit sigmas that the line and ratio benches read over their 30
-mismatch samples (0.55% a stage, 1.53 ps an edge, 0.32% a unit): 196 of them (98%) meet -35 dBc, with a median of
--40.4 dBc and a worst draw of -34.4 dBc (``model/records/yield.txt``, run with the samples of a signoff sim of
-line_mismatch and ratio at 30 samples, commit d42b5e7, whose circuits are those of 5db754a).
+mismatch samples (0.56% a stage, 1.53 ps an edge, 0.32% a unit): 196 of them (98%) meet -35 dBc, with a median
+of -40.45 dBc and a worst draw of -34.53 dBc (``model/records/yield.txt``, commit c4832c3).
+
+Yield over mismatch
+-------------------
+
+Quote this record for the yield. ``make transistor-yield`` runs the whole generator at tt over 30 fixed-seed
+mismatch samples, from the supply ramp through each sample's own search to two emitted pulses, on transistors
+with the extracted array (``model/records/transistor_yield.txt``, commit c4832c3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 30 samples at tt
+   * - Rejection at or below -35 dBc
+     - 26 of 30 (87%)
+   * - Rejection, median and worst
+     - -38.35 dBc, -32.81 dBc
+   * - Peak density
+     - -46.11 to -45.58 dBm/MHz
+   * - Centre frequency
+     - 3.800 to 3.940 GHz, sigma 38 MHz
+   * - -10 dB bandwidth
+     - 1.618 to 1.667 GHz
+   * - Calibrated code
+     - 12 to 15
+
+The model, driven by each sample's measured stage, edge and group errors, reads the same four samples past
+-35 dBc and agrees within 2 dB in 29 of 30 samples (2.23 dB in the last). Its own yield record above is more
+optimistic than the transistors because the sigmas that it draws lie below the errors that the whole generator
+shows (0.73% a stage, 1.82 ps an edge, 0.64% a unit, medians of the samples).
 
 Known limits
 ------------
@@ -417,10 +467,14 @@ Known limits
 - The pads carry no ESD protection in the package model, and the drawn core has none.
 - Every static CMOS stage of the tap gates rings past its rails on its edges by the Miller charge of its input
   edge. At ff_cold (1.32 V) that puts up to 1.42 V across devices whose limit is 1.32 V, ringing included, so
-  the device-voltage rows are unmet there.
-- The segment edges are mismatch-limited: with ideal segments at the edges where the unit currents switch, 9 of 30
-  mismatch samples at tt read above -35 dBc (row line_rejection). The whole generator's rejection over
-  mismatch is not simulated on transistors; the model's yield record estimates it.
+  the device-voltage rows are unmet there. Every probed device stays 0.18 V inside the 1.6 V that the kit's lv
+  model cards give for Vgs, Vgd and Vds. The PA drains reach 1.77 V over VSSP at ff_cold. The kit lists 1.6 V
+  for Vdb too, but gives the same entry to its hv devices, whose Vds may reach 3.0 V, so no row holds the
+  drain junction.
+- The segment edges are mismatch-limited: 4 of 30 mismatch samples of the whole generator at tt read above
+  -35 dBc (section Yield over mismatch), and with ideal segments at the edges where the unit currents switch
+  10 of 30 samples do (row line_rejection).
+- One mismatch sample at tt calibrated to a centre of 3.800 GHz, at the specification's lower limit.
 - The unit charge of the PA array varies with the number of units that a pulse switches, by up to 1.8 % at
   ff_cold against a limit of 1 % (row weight_error).
 - Only the PA array is drawn; every other block is simulated from its schematic with estimated wire loads.

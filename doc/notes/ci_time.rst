@@ -40,7 +40,8 @@ Diagnostic runs of the first 330 ns at ff_cold (ngspice alone, not adopted) loca
 - The ring of the drains against their bond wires (5.7 GHz) is not where the time goes at reltol 1e-3: a
   centre-tap resistance of 2 ohm instead of 0.05 ohm took off 8% of the points of a 1110 ns run, and the die's
   common ring decays tenfold within a nanosecond of an edge.
-- Pad and ground-tie changes moved the points by -10 to +14% and were not pursued.
+- Lighter pads (1 fF instead of 50 fF) gave 14% more points, and ground ties of 5 ohm instead of 1.5 ohm 1%
+  more; neither was pursued.
 
 Fix
 ---
@@ -58,4 +59,30 @@ side on a busy machine).
 Bench times
 -----------
 
-RESULTS
+The CI run of commit a411b90 (``.ci/run`` on a clean clone with an empty home folder, 8 cores) took 27.0
+minutes from start to end: 23.7 minutes of the uwb_pulser configuration's spec check, 101 s of its faults, the
+pa_array configuration (DRC, LVS, extraction, the array bench and its fault) in about 2 minutes, and the Python
+tests in 24 s. The times under CI below are read from the run folders' files by ``benches/run_times.py``. The
+times alone come from ``signoff sim`` of one bench at one corner on a machine with no more ngspice runs than
+cores; the column says how many ran side by side.
+
+====================  ======================  ====================================  ==================
+Bench                 Runs                    Alone, one run                        Under CI, one run
+====================  ======================  ====================================  ==================
+pulser                4 corners               12.0 to 12.8 min (4 side by side,     14.4 to 15.5 min
+                                              commit 23e68f6); ff_cold was 16.3
+                                              min alone before
+untrimmed             4 corners               4.7 to 5.8 min (7 side by side)       2.9 to 4.0 min
+calibration           4 corners               6.2 and 6.5 min at ss_hot and tt (3   8.8 to 9.1 min
+                                              side by side)
+model                 tt                      7.8 min (7 side by side)              12.7 min
+model_table           tt                      not run alone                         4.7 min
+line_mismatch         30 samples, 4 corners   under 0.5 min (3 side by side)        0.4 to 0.5 min
+ratio                 30 samples              not run alone                         0.3 min
+flow                  once                    not run alone                         2.1 min
+logic, logic_reset    once                    not run alone                         under 0.1 min
+====================  ======================  ====================================  ==================
+
+The four pulsers and the four calibrations start first and end by 15.7 minutes; the model bench starts at
+10.9 minutes and ends at 23.6, last of all. The spec check's runs add up to 153 CPU minutes; the review's failed
+CI of 50e88a0 used about 287 CPU minutes in all, with other runs beside it. The pulser under CI's load stays at about half of signoff's 30 minutes.

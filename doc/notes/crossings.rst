@@ -37,7 +37,7 @@ ratio: unit current, mA              1.840       1.787       1.926
 ===================================  ==========  ==========  ===========
 
 The search ends between codes 5 and 20, inside the bank with room at both ends, and every step stays under
-3.3%. The line bench runs at code 12, so its delay is not the calibrated one at these corners, and its widths
+3.3%. The line bench ran at code 12, so its delay is not the calibrated one at these corners, and its widths
 hold within the 15 ps of the segment width row. The width at ff_cold_wcs lies 0.6 ps inside that row.
 
 Whole circuit
@@ -70,3 +70,6 @@ The drain headroom is smallest at ss_hot_bcs, 20 mV.
 
 The 36 um cascode of commit f1ea72f, run the same way, read centres of 3.842, 3.806 and 3.948 GHz and drain
 headroom of 0.069, 0.051 and 0.173 V at the three crossings.
+
+The crossings above were run on the line with the 1.5 um reset pMOS, before the change of the note on the
+reset of the delay line, and were not run again after it.

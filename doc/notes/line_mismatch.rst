@@ -55,7 +55,11 @@ delay cell.
    1.4 to 2.7 ps, odd against even width -2.8 to +2.9 ps).
 
 With the 30 um unit cascode and about 18 times IREF a unit, the CI run of commit d8038c2 read 9 of 30 misses
-(-46.3 to -30.3 dBc, median -36.2, edge sigma 1.5 to 2.8 ps, odd against even width -2.7 to +3.0 ps).
+(-46.3 to -30.3 dBc, median -36.2, edge sigma 1.5 to 2.8 ps, odd against even width -2.7 to +3.0 ps). With the
+4 um reset pMOS of the note on the reset of the delay line the bench runs at code 10, which gives the calibrated
+stage there, and the CI run of commit a411b90 read 10 of 30 misses (-45.2 to -30.2 dBc, median -36.1, edge
+sigma 1.88 ps median). The whole generator over 30 mismatch samples, each at its own code, misses -35 dBc in 4
+of them (note on model agreement), so this bench, which launches the line from rest, reads the harder case.
 
 After three attempts the row stays unmet and listed, with the edge sigma at the unit currents (1.9 ps median
 against the 0.5 ps of the budget) as the term left. The odd against even width over mismatch (up to 2.9 ps

@@ -145,33 +145,36 @@ stage at code 15 with its emission scale. Between the two launches of the nomina
 a stage, 0.04 ps an edge and 0.23% a unit, which is the floor of the reading. Every sample is measured against
 the nominal run of the same bench, so the offsets between the benches cancel.
 
-With two samples (run ``yield_dev``, ``signoff sim signoff/transistor_yield/transistor_yield.toml
-generator_mismatch --corner tt --samples 2 -j 3 --out build/signoff/yield_dev``, with the bench of commit
-b4ee782) the model agrees within 2 dB in both samples:
+The full record (``make transistor-yield JOBS=6``, run ``build/signoff/transistor_yield``, commit c4832c3 with
+documents edited beside it, 72 minutes on six cores) reads:
 
-=======  ====  ============  ========  =========  ========  ===========  ============  ==========
-Sample   Code  Transistors,  Stage     Edge       Unit      Model, own   Model, held   Difference
-               dBc           sigma, %  sigma, ps  sigma, %  search, dBc  at the code,
-                                                                         dBc
-=======  ====  ============  ========  =========  ========  ===========  ============  ==========
-nominal  15    -47.48        0         0          0         -47.35       -47.35        +0.13 dB
-1        14    -36.69        0.99      1.82       0.61      -35.58       -35.58        +1.12 dB
-2        14    -45.07        0.17      1.66       0.45      -44.34       -44.34        +0.73 dB
-=======  ====  ============  ========  =========  ========  ===========  ============  ==========
+========================================  ==========================  ===============================
+Figure                                    Transistors                 Model, each sample's errors
+========================================  ==========================  ===============================
+Samples at or below -35 dBc               26 of 30                    26 of 30 (the same four miss)
+Median rejection                          -38.35 dBc                  -38.45 dBc
+Worst rejection                           -32.81 dBc (sample 28)      -32.49 dBc (sample 28)
+Model less transistors                                                -1.10 to +2.23 dB, 29 of 30
+                                                                      within 2 dB (sample 12 at
+                                                                      +2.23 dB), median 0.44 dB apart
+Codes                                     12 to 15 (nominal 14)       own search on another code in 6
+Peak density                              -46.11 to -45.58 dBm/MHz
+Centre                                    3.800 to 3.940 GHz (sigma
+                                          38 MHz), nominal 3.857
+Bandwidth                                 1.618 to 1.667 GHz
+Errors read, median of the samples        stage 0.73%, edge 1.82 ps,
+                                          unit 0.64%
+========================================  ==========================  ===============================
 
-The model's own search ends on the transistors' code in both samples, so one difference stands for both runs.
-A positive difference means that the model reads the worse rejection. The edge and unit sigmas of these samples lie above the figures of the line
-and ratio benches that ``make model-yield`` draws from (1.53 ps and 0.32%). In scratch replays of the model held
-at code 14 on each error kind alone, sample 1 read -39.85 dBc with the stage errors, -37.86 dBc with the edge
-errors and -43.24 dBc with the unit errors, against -46.44 dBc without mismatch, so all three terms count.
+A positive difference means that the model reads the worse rejection. Held at the transistors' code, the model
+agrees within 2 dB in the same 29 samples. The nominal run reads -48.01 dBc and the model -47.09 dBc on it.
 
-The specification compares the model with the transistors within 2 dB of rejection. Until the model agrees
-within 2 dB in every sample of the full record, quote the transistor record, not the model's yield record,
-for the yield over mismatch.
-
-For the full record, run ``make transistor-yield JOBS=3``. It takes 31 runs of 14 to 16 minutes on one core,
-about 8 CPU hours, or close to three hours on three cores, and the model half takes a few minutes more. It
-overwrites ``model/records/transistor_yield.txt``, which holds the two samples above until then.
+The model therefore follows the transistors over mismatch when it is given their errors, but its own yield
+record (``make model-yield``: 196 of 200 draws at or below -35 dBc, median -40.45 dBc) does not, because it
+draws from the line and ratio benches' sigmas (0.56% a stage, 1.53 ps an edge, 0.32% a unit), which lie below
+what the whole generator shows (0.73%, 1.82 ps and 0.64%). The datasheet quotes the transistor record for yield
+and gives the model's record beside it with that difference. Sample 18 calibrated to a centre of 3.8004 GHz,
+0.4 MHz inside the limit, which the centre-margin work must widen.
 
 Bench gap
 ---------

@@ -19,65 +19,81 @@ REF --replica bufs--> phase_detector --EARLY--> cal_sar    bias <-- IREF (also s
 
 ## Results
 
-The figures below come from the CI run of commit 5db754a (`.ci/run` on a clean clone with an empty home folder,
-41.2 minutes on 8 cores, over the 30 minutes that CI aims at), which ran `signoff run` on both configurations at the four corners of the
+The figures below come from the CI run of commit a411b90 (`.ci/run` on a clean clone with an empty home folder,
+27.0 minutes on 8 cores), which ran `signoff run` on both configurations at the four corners of the
 specification (tt 1.2 V 27 C, ss_hot 1.08 V 85 C, ss_cold 1.08 V -20 C, ff_cold 1.32 V -20 C) and ended SIGNOFF
 OPEN on both, with exit 0. Every bench simulates the drawn PA array from its extraction (merged fingers,
 capacitance only) and the other blocks from their schematics. The mismatch rows come from 30 fixed-seed samples
-at tt. A figure in bold misses its limit and stands in `signoff/pending`. The commits after 5db754a change
-documents, the datasheet's plots, the model's records and the text of `signoff/pending` only. The model rows
-come from the real-number model, the logic rows from Icarus and the stock OpenROAD flow.
+at tt. A figure in bold misses its limit and stands in `signoff/pending`. The commits after a411b90 change
+documents, the datasheet's plots and the text of `signoff/pending` only. The model rows come from the
+real-number model, the logic rows from Icarus and the stock OpenROAD flow.
 
 | Row | Bench | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| rejection | pulser | at most -35 dBc | -47.48 | -49.94 | -48.89 | -46.25 |
-| peak_density | pulser | -49 to -43 dBm/MHz | -45.74 | -47.20 | -47.06 | -45.42 |
-| centre_frequency | pulser | 3.8 to 4.2 GHz | 3.841 | 3.852 | 3.851 | 3.912 |
-| bandwidth | pulser | at least 1 GHz | 1.631 | 1.619 | 1.633 | 1.658 |
-| function (mask margin) | pulser | at least 0 dB | 2.42 | 4.21 | 3.87 | 3.65 |
-| average_power | pulser | at most 1.2 mW, tt | 0.817 | | | |
-| energy_per_pulse (project) | pulser | at most 50 pJ, stretch, tt | not run in CI yet | | | |
-| drain_headroom (project) | pulser | at least 0 V | 0.134 | 0.021 | 0.133 | 0.133 |
-| device_voltage (project) | pulser | at most 1.32 V | 1.3057 | 1.1852 | 1.1934 | **1.4207** |
-| device_soa (project) | pulser | at most 1.6 V | 1.3057 | 1.1852 | 1.1934 | 1.4207 |
-| rejection_stretch | pulser | at most -40 dBc, stretch | -47.48 | | | |
-| untrimmed_device_voltage (project) | untrimmed, code 15 | at most 1.32 V | 1.2683 | 1.1544 | 1.1745 | **1.3858** |
-| untrimmed_device_soa (project) | untrimmed, code 15 | at most 1.6 V | 1.2683 | 1.1544 | 1.1745 | 1.3858 |
-| centre_untrimmed | untrimmed, code 15 | none, stretch | 3.838 | 2.879 | 2.945 | 4.721 |
-| calibration_error | calibration | at most 1 code | 0 | 0 | 0 | 1 |
+| rejection | pulser | at most -35 dBc | -48.01 | -49.29 | -48.23 | -46.36 |
+| peak_density | pulser | -49 to -43 dBm/MHz | -45.78 | -47.35 | -47.28 | -45.43 |
+| centre_frequency | pulser | 3.8 to 4.2 GHz | 3.858 | 3.878 | 3.881 | 3.919 |
+| bandwidth | pulser | at least 1 GHz | 1.637 | 1.628 | 1.646 | 1.660 |
+| function (mask margin) | pulser | at least 0 dB | 2.81 | 4.91 | 4.70 | 3.82 |
+| average_power | pulser | at most 1.2 mW, tt | 0.811 | | | |
+| energy_per_pulse (project) | pulser | at most 50 pJ, stretch, tt | 81.1 | | | |
+| drain_headroom (project) | pulser | at least 0 V | 0.132 | 0.021 | 0.130 | 0.132 |
+| device_voltage (project) | pulser | at most 1.32 V | 1.3045 | 1.1855 | 1.1920 | **1.4198** |
+| device_soa (project) | pulser | at most 1.6 V | 1.3045 | 1.1855 | 1.1920 | 1.4198 |
+| rejection_stretch | pulser | at most -40 dBc, stretch | -48.01 | | | |
+| untrimmed_device_voltage (project) | untrimmed, code 14 | at most 1.32 V | 1.2681 | 1.1545 | 1.1746 | **1.3855** |
+| untrimmed_device_soa (project) | untrimmed, code 14 | at most 1.6 V | 1.2681 | 1.1545 | 1.1746 | 1.3855 |
+| centre_untrimmed | untrimmed, code 14 | none, stretch | 3.853 | 2.891 | 2.963 | 4.734 |
+| calibration_error | calibration | at most 1 code | 0 | 0 | 0 | 0 |
 | calibration_cycles | calibration | at most 32 | 21 | 21 | 21 | 21 |
-| trim_step (project) | calibration | at most 3.3% | 2.49% | 3.01% | 3.09% | 1.89% |
-| trim_monotonic (project) | calibration | at least 0% | 1.80% | 1.72% | 1.77% | 1.69% |
-| segment_width (project) | line_mismatch, code 12 | within 15 ps | +8.66 | -9.34 | -14.10 | +14.10 |
-| odd_even_width (project) | line_mismatch, code 12 | within 1 ps | 0.42 | 0.50 | 0.48 | 0.42 |
+| trim_step (project) | calibration | at most 3.3% | 2.57% | 2.99% | 3.07% | 1.97% |
+| trim_monotonic (project) | calibration | at least 0% | 1.78% | 1.73% | 1.73% | 1.74% |
+| segment_width (project) | line_mismatch, code 10 | within 15 ps | +8.32 | -9.85 | -14.73 | +13.94 |
+| odd_even_width (project) | line_mismatch, code 10 | within 1 ps | 0.47 | 0.53 | 0.52 | 0.41 |
 | ratio_error | ratio, 30 samples | within 3%, 3 sigma | -0.96% to +0.96% | | | |
-| line_rejection (project) | line_mismatch, 30 samples | at most -35 dBc, each sample | **-46.3 to -30.3**, 9 of 30 miss | | | |
+| line_rejection (project) | line_mismatch, 30 samples | at most -35 dBc, each sample | **-45.2 to -30.2**, 10 of 30 miss | | | |
 | weight_error (pa_array) | array | within 1% | **-1.27** | 0.51 | -0.64 | **-1.80** |
-| model_agreement | model | at most 2 dB, tt | 0.10 | | | |
-| trim_step_uniformity (project) | model_table | at most 20%, tt | 7.88% | | | |
+| model_agreement | model | at most 2 dB, tt | 0.97 | | | |
+| trim_step_uniformity (project) | model_table | at most 20%, tt | 4.22% | | | |
 | logic_bench | logic | 0 failures | 0 | | | |
 | logic_reset | logic_reset | 0 unknown outputs | 0 | | | |
 | logic_slack | flow | at least 0 ns | 0.131 | | | |
 | logic_violations | flow | 0 violations | 0 | | | |
 
-The search ends on codes 15, 4, 5 and 24 (best codes 15, 4, 5 and 25), a few codes inside the bank at every
-corner. The untrimmed run holds code 15, the code that the search picks at tt. The device voltage at ff_cold is
-set by the tap gates, each of whose stages rings past its rails on its edges, which no static CMOS stage on a
-1.32 V rail avoids (the note on the ring of the P lines); until commit d47d2f4 the bench read only the PA devices
-and the on-die rails, and until commit 5d41fd2 only the tap gates' output devices. Both device-voltage rows
-name the records of the three attempts on that ring as out of reach. The rows device_soa and untrimmed_device_soa,
-added after the CI run, judge the same figures against the 1.6 V of the kit's lv model cards. The array row of
-`signoff/pa_array.toml` is judged on the array's extraction with the bias from its schematic, and signoff counts
-it as a schematic figure because the bias has no layout. The whole-circuit benches were not run on the schematic
-array for this cut, so how far the extraction moves each figure is not measured here. The note on the output
-stage gives the effect of drain capacitance with ideal gate pulses (0.27 dB of peak density for 0.4 pF more on
-each drain at tt). The open items, with their attempts, are in `signoff/pending`, and the crossings of the
-ranges, where every row but the device voltage at ff_cold_wcs is met, in the note on crossings. The model's
-records (every corner, the trim search at 65 targets, the yield over mismatch) are in `model/records`, and the
-datasheet, `doc/datasheet.rst`, describes the IP for its users. The transistor record over mismatch in
-`model/records/transistor_yield.txt` holds two samples so far (run yield_dev of the bench of commit b4ee782):
--36.69 and -45.07 dBc on code 14, which the model, driven by each sample's measured errors, reads within
-1.12 and 0.73 dB. The note on model agreement describes it.
+The search ends on codes 14, 3, 4 and 24, the best code at every corner, a few codes inside the bank. The
+untrimmed run holds code 14, the code that the search picks at tt. The device voltage at ff_cold is set by the
+tap gates, each of whose stages rings past its rails on its edges, which no static CMOS stage on a 1.32 V rail
+avoids (the note on the ring of the P lines). Both device-voltage rows name the records of the three attempts on
+that ring as out of reach, and the rows device_soa and untrimmed_device_soa hold the same figures to the 1.6 V
+of the kit's lv model cards. The drains reach 1.77 V over VSSP at ff_cold (drain_junction_v, 1.60 V at tt),
+which no row holds, because the kit gives its hv devices, whose Vds may reach 3.0 V, the same 1.6 V for Vdb. The
+stack compliance that drain_headroom subtracts is measured in each run (0.625, 0.623, 0.494 and 0.724 V). The
+array row of `signoff/pa_array.toml` is judged on the array's extraction with the bias from its schematic, and
+signoff counts it as a schematic figure because the bias has no layout.
+
+The extraction of the array moves the pulser's figures as follows. The schematic columns come from `signoff sim
+signoff/uwb_pulser.toml pulser --schematic` at commit 24c90cf, outside CI, whose circuits a411b90 keeps, and the
+extracted columns from the CI run:
+
+| Figure | tt, schematic | tt, extracted | ss_hot, schematic | ss_hot, extracted |
+|---|---|---|---|---|
+| rejection, dBc | -47.15 | -48.01 | -48.81 | -49.29 |
+| peak density, dBm/MHz | -45.94 | -45.78 | -47.18 | -47.35 |
+| centre, GHz | 3.899 | 3.858 | 3.915 | 3.878 |
+| bandwidth, GHz | 1.683 | 1.637 | 1.674 | 1.628 |
+| drain headroom, V | 0.111 | 0.132 | 0.028 | 0.021 |
+
+The extraction takes 37 to 41 MHz of the centre's margin and 46 MHz of bandwidth, and moves the rejection and
+the peak density by under 1 dB. The extraction of the line, not drawn yet, will add to the centre's shift.
+
+The whole generator over 30 fixed-seed mismatch samples at tt, each calibrating itself (`make
+transistor-yield`, commit c4832c3), meets -35 dBc in 26 of 30 samples (median -38.35 dBc, worst -32.81 dBc),
+with centres from 3.800 to 3.940 GHz. The model, driven by each sample's measured errors, agrees within 2 dB in
+29 of 30 samples (`model/records/transistor_yield.txt`, note on model agreement); the model's own yield record,
+drawn from the block benches' sigmas, reads 196 of 200 and is more optimistic. The open items, with their
+attempts, are in `signoff/pending`, the crossings of the ranges in the note on crossings (run on the line with
+the 1.5 um reset pMOS, before commit c201e5e), the model's records in `model/records`, and the time of each bench
+in the note on CI time. The datasheet, `doc/datasheet.rst`, describes the IP for its users.
 
 ## Using it
 
@@ -103,7 +119,7 @@ stands on the list of open items, `signoff/pending`.
 | `make model-tables` | Runs the model bench at every corner and keeps each corner's tables under `model/corners`, outside CI |
 | `make model-calibration` | Records the model's trim search at every target and corner in `model/records`, outside CI |
 | `make model-yield` | Records the model's rejection yield over mismatch in `model/records`, outside CI |
-| `make transistor-yield JOBS=3` | Runs the whole generator over 30 mismatch samples at tt, each at its own calibrated code, and records each sample's rejection beside the model driven by that sample's measured errors in `model/records/transistor_yield.txt`, outside CI (about 8 CPU hours) |
+| `make transistor-yield` | Runs the whole generator over 30 mismatch samples at tt, each at its own calibrated code, and records each sample's rejection beside the model driven by that sample's measured errors in `model/records/transistor_yield.txt`, outside CI (72 minutes with JOBS=6) |
 
 `make sim` and `make test` each build from source and first run `make packages`, which installs the Python
 packages that the post scripts, tests and plots import (numpy, pytest and matplotlib) with pip, once a build
