@@ -59,7 +59,7 @@ With the 30 um unit cascode and about 18 times IREF a unit, the CI run of commit
 4 um reset pMOS of the note on the reset of the delay line the bench runs at code 10, which gives the calibrated
 stage there, and the CI run of commit a411b90 read 10 of 30 misses (-45.2 to -30.2 dBc, median -36.1, edge
 sigma 1.88 ps median). The whole generator over 30 mismatch samples, each at its own code, misses -35 dBc in 4
-of them (note on model agreement), so this bench, which launches the line from rest, reads the harder case.
+of them (note on model agreement).
 
 After three attempts the row stays unmet and listed, with the edge sigma at the unit currents (1.9 ps median
 against the 0.5 ps of the budget) as the term left. The odd against even width over mismatch (up to 2.9 ps
