@@ -69,7 +69,8 @@ Pins
      - 100 uA sunk into the bias from a reference source of 1 Mohm or more
    * - RSTN
      - input
-     - Active-low reset of cal_sar; release it after the supply has settled, and the search starts
+     - Active-low reset of cal_sar; release it after the supply has settled, and the search starts. The code
+       holds for the supply at which the search ran: pulse RSTN low to search again after the supply changes
    * - OVERRIDE_EN, OVERRIDE[4:0]
      - input
      - CMOS; with OVERRIDE_EN high the trim code is OVERRIDE[4:0] and no search runs (an unfinished search
@@ -314,6 +315,11 @@ reports whether tap 10 arrived before the reference edge (EARLY). An early tap k
 capacitance slows the line. The search ends after five decisions (21 cycles from reset), or at a time-out of 32
 cycles from reset, and CAL_DONE rises. PULSE_EN stays low until then, so no pulse is emitted during the search. The calibrated code is within one
 code of the best code at every corner, and the steps of the ten-stage delay are under 3.3 % of it.
+
+The search sets the code for the supply at which it runs. The stage delay follows VDDL, so a supply that moves
+after the search moves the centre frequency, as the untrimmed rows of the results show for a held code (there
+with process and temperature moving as well). Run the search again, by pulsing RSTN low with OVERRIDE_EN low,
+after the supply changes: CAL_DONE falls, no pulse is emitted until it rises again, and REF is needed until then.
 
 .. image:: plots/trim.png
 

@@ -316,3 +316,9 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
      - A 4 um reset pMOS (5.5 ns at ff_cold, 14 ns at ss_hot) and the KLU solver; the search ends one code lower
        at every corner.
      - Note on the reset of the delay line; note on CI time; calibration at every corner.
+   * - T20
+     - The datasheet never said that the searched code holds only near the supply of the search, nor how to
+       search again.
+     - Low
+     - The datasheet's section Trim search and its RSTN row say both.
+     - No run; documents only.

@@ -6,6 +6,8 @@ keeps the side band from 0.96 to 1.61 GHz 35 dB below its peak by pulse injectio
 2-cycle main pulse summed with an opposite 1-cycle injecting pulse at a quarter of its amplitude. A ten-stage
 current-starved delay line, trimmed at start-up by a successive-approximation search, times the ten segments of
 125 ps, and three push-pull PAs of cascoded current-source units weight them 1, 3, 6, 8, 9, 9, 8, 6, 3 and 1.
+The search sets the code for the supply at which it runs, so pulse RSTN low to search again after the supply
+changes (datasheet, section Trim search).
 
 ```
                  TRIM[4:0] (cal_sar, or the override pin)
