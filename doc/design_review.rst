@@ -321,4 +321,5 @@ is not built yet, the table says so, and the item is listed in ``signoff/pending
        search again.
      - Low
      - The datasheet's section Trim search and its RSTN row say both.
-     - No run; documents only.
+     - Test test_search_after_second_reset (cal_sar in Icarus): a second reset after CAL_DONE runs a whole new
+       search to a moved target. No run shows the supply's share of the drift alone.
